@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# Makefile -- netlists, tests and sign-off of the delay line
+# ----------------------------------------------------------------------------
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD      := build
+CONFIG     := signoff/delay_line.toml
+LEAVES     := current_reference current_dac delay_cell input_receiver edge_restorer
+NETLISTS   := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
+
+.PHONY: all netlists array tcltest signoff test run review clean
+
+all: netlists
+
+# leaf netlists
+# xschem exits with 1 and no netlist when HOME has no .xschem folder, so the
+# folder is made first; 'set undo_type memory' keeps parallel runs apart.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@ || { echo "error: xschem wrote no netlist for $<"; exit 1; }
+	@grep -q '^\.subckt $*' $@ || { echo "error: $@ has no .subckt $*"; exit 1; }
+
+netlists: $(NETLISTS) array
+
+# generated array netlist
+# The committed spice/cell_array.spice must equal the generator's output.
+array:
+	@mkdir -p $(BUILD)
+	tclsh scripts/gen_cell_array.tcl > $(BUILD)/cell_array.spice
+	@cmp -s $(BUILD)/cell_array.spice spice/cell_array.spice || \
+	  { echo "error: spice/cell_array.spice differs from scripts/gen_cell_array.tcl"; exit 1; }
+
+# measurement code
+tcltest:
+	tclsh tests/all.tcl
+
+# sign-off of every configuration
+signoff: netlists
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test: netlists tcltest signoff
+
+# one whole-line run at tt, code 3
+run: netlists
+	signoff sim $(CONFIG) line_code3 --corner tt
+
+# own review benches, once at tt
+review: netlists
+	for bench in review_trigger_step review_trip_dibl review_kickback review_refill review_dac_headroom review_stage_spread; do \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+	signoff sim $(CONFIG) mismatch --corner tt --samples 0
+
+clean:
+	rm -rf $(BUILD) spec

@@ -1,0 +1,27 @@
+# ----------------------------------------------------------------------------
+# all.tcl -- runs every tcltest file under tests/
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+configure -testdir [file dirname [file normalize [info script]]] -file *.test -singleproc 1
+
+# exit status
+# runAllTests does not set the exit code, so failures are counted from the
+# summary it prints.
+set log [file join [temporaryDirectory] all_tests.log]
+configure -outfile $log
+runAllTests
+set handle [open $log]
+set text [read $handle]
+close $handle
+puts -nonewline $text
+
+set failed 0
+foreach {- count} [regexp -all -inline {Failed\s+(\d+)} $text] { incr failed $count }
+if {![regexp {Total\s+\d+} $text]} {
+    puts "error: no test summary was printed"
+    exit 1
+}
+exit [expr {$failed > 0}]
