@@ -1,0 +1,560 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# line_post.tcl -- edge and delay figures of the whole line
+# ============================================================================
+
+set kinds {full_code lowest_code line_code3 mismatch supply_sweep temperature_sweep supply_noise}
+
+set sweeps {
+    supply_sweep      {vdd_1p08 vdd_1p20 vdd_1p32}
+    temperature_sweep {temp_m20 temp_0 temp_27 temp_60 temp_105}
+}
+
+set signals    {clk tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8}
+set windowKeys {vdd start stop vbn_drift_pct vbp_drift_pct}
+set driftLimit 0.1
+
+# ----------------------------------------------------------------------------
+# Messages and printing
+# ----------------------------------------------------------------------------
+
+proc fail {message} {
+    puts stderr "error: $message"
+    exit 1
+}
+
+proc withhold {reason} {
+    puts "Figures withheld: $reason."
+    exit 1
+}
+
+proc finite {value} {
+    expr {[string is double -strict $value] && ![string match -nocase *n* $value]}
+}
+
+proc figure {name value format} {
+    if {![finite $value]} {
+        fail "$name has no value"
+    }
+    puts [format "%s = $format" $name $value]
+}
+
+proc figure_ps {name seconds} {
+    figure $name [expr {$seconds * 1e12}] %.1f
+}
+
+proc figure_pct {name value} {
+    figure $name $value %.3f
+}
+
+# ----------------------------------------------------------------------------
+# Statistics
+# ----------------------------------------------------------------------------
+
+proc mean {values} {
+    if {[llength $values] == 0} {
+        fail "a mean was asked of no data"
+    }
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+proc sample_sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        fail "a standard deviation was asked of $count values"
+    }
+    set average [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $average) ** 2}]
+    }
+    expr {sqrt($sum / ($count - 1))}
+}
+
+proc spread {values} {
+    expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}
+}
+
+# ----------------------------------------------------------------------------
+# Window file
+# ----------------------------------------------------------------------------
+
+proc read_window {path} {
+    global windowKeys
+    if {![file isfile $path]} {
+        fail "$path is missing"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set window [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s+(\S+)\s*$} $line -> key value]} {
+            fail "$path line $number is not 'key value': $line"
+        }
+        if {$key ni $windowKeys} {
+            fail "$path line $number has the unknown key $key"
+        }
+        if {[dict exists $window $key]} {
+            fail "$path gives $key twice"
+        }
+        if {![finite $value]} {
+            fail "$path line $number has no number for $key: $value"
+        }
+        dict set window $key $value
+    }
+
+    foreach key $windowKeys {
+        if {![dict exists $window $key]} {
+            fail "$path has no $key"
+        }
+    }
+    if {[dict get $window vdd] <= 0} {
+        fail "$path gives vdd [dict get $window vdd]"
+    }
+    if {[dict get $window stop] <= [dict get $window start]} {
+        fail "$path has a window that ends before it starts"
+    }
+    return $window
+}
+
+# ----------------------------------------------------------------------------
+# Tap record and its crossings
+# ----------------------------------------------------------------------------
+
+# Column names are taken as wrdata writes them, v(tap0) or tap0, in any order.
+proc column_order {path header} {
+    global signals
+    set order {}
+    set seen {}
+    foreach name $header {
+        set plain [string tolower $name]
+        regexp {^v\((.*)\)$} $plain -> plain
+        if {$plain ne "time" && $plain ni $signals} {
+            fail "$path has the unknown column $name"
+        }
+        if {$plain in $seen} {
+            fail "$path has the column $name twice"
+        }
+        lappend seen $plain
+    }
+    foreach name [list time {*}$signals] {
+        if {$name ni $seen} {
+            fail "$path has no column $name"
+        }
+        lappend order [lsearch -exact $seen $name]
+    }
+    return $order
+}
+
+# Returns one edge list per signal, clk first, each edge a {time polarity}
+# pair with polarity 1 for rising, and the end time of the record.
+proc read_edges {path vdd} {
+    global signals
+    if {![file isfile $path]} {
+        fail "$path is missing"
+    }
+    set handle [open $path]
+    gets $handle line
+    set header [regexp -all -inline {\S+} $line]
+    set order [column_order $path $header]
+    set width [llength $header]
+    set threshold [expr {$vdd / 2.0}]
+    set count [llength $signals]
+    for {set index 0} {$index < $count} {incr index} {
+        set found($index) {}
+    }
+
+    # Records run to several hundred thousand rows, so they are read line by line.
+    set rows 0
+    set number 1
+    while {[gets $handle line] >= 0} {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != $width} {
+            fail "$path line $number has [llength $fields] fields, not $width"
+        }
+        foreach field $fields {
+            if {![finite $field]} {
+                fail "$path line $number has a field that is not a number: $field"
+            }
+        }
+        set values {}
+        foreach column $order {
+            lappend values [lindex $fields $column]
+        }
+        set values [lassign $values time]
+
+        if {$rows > 0} {
+            if {$time < $lastTime} {
+                fail "$path line $number goes back in time"
+            }
+            for {set index 0} {$index < $count} {incr index} {
+                set value [lindex $values $index]
+                set last [lindex $lastValues $index]
+                set high [expr {$value >= $threshold}]
+                if {$high != ($last >= $threshold)} {
+                    set crossing [expr {$lastTime + ($threshold - $last) * ($time - $lastTime) / ($value - $last)}]
+                    lappend found($index) [list $crossing $high]
+                }
+            }
+        }
+        set lastTime $time
+        set lastValues $values
+        incr rows
+    }
+
+    close $handle
+
+    if {$rows < 2} {
+        fail "$path holds $rows rows"
+    }
+    set edges {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend edges $found($index)
+    }
+    return [list $edges $lastTime]
+}
+
+# ----------------------------------------------------------------------------
+# Edge matching
+# ----------------------------------------------------------------------------
+
+# Each CLK edge in the window is followed down the line. At every tap the
+# edges of that tap between the previous tap's matched edge and that tap's
+# next edge are examined: the first must have the same polarity to match,
+# and every further one is an extra. A lost edge stays lost at later taps.
+# Returns the error count and one {polarity t_clk t_tap0 .. t_tap8} chain
+# for every edge that reached TAP8.
+proc match_edges {edges recordEnd start stop label} {
+    set clock [lindex $edges 0]
+    set links {}
+    set index 0
+    foreach edge $clock {
+        set time [lindex $edge 0]
+        if {$time >= $start && $time <= $stop} {
+            lappend links $index
+        }
+        incr index
+    }
+    set expected [llength $links]
+    if {$expected == 0} {
+        fail "no CLK edge lies in the window of $label"
+    }
+
+    set chains {}
+    foreach link $links {
+        lappend chains [lreverse [lindex $clock $link]]
+    }
+
+    set errors 0
+    for {set tap 1} {$tap < [llength $edges]} {incr tap} {
+        set before [lindex $edges [expr {$tap - 1}]]
+        set after [lindex $edges $tap]
+        set afterCount [llength $after]
+        set pointer 0
+        set matched 0
+        set extra 0
+        set nextLinks {}
+
+        for {set chain 0} {$chain < $expected} {incr chain} {
+            set link [lindex $links $chain]
+            if {$link < 0} {
+                lappend nextLinks -1
+                continue
+            }
+            lassign [lindex $before $link] time polarity
+            if {$link + 1 < [llength $before]} {
+                set end [lindex $before [expr {$link + 1}] 0]
+            } else {
+                set end $recordEnd
+            }
+
+            while {$pointer < $afterCount && [lindex $after $pointer 0] <= $time} {
+                incr pointer
+            }
+            set first $pointer
+            while {$pointer < $afterCount && [lindex $after $pointer 0] <= $end} {
+                incr pointer
+            }
+            set found [expr {$pointer - $first}]
+
+            if {$found > 0 && [lindex $after $first 1] == $polarity} {
+                lappend nextLinks $first
+                lset chains $chain [list {*}[lindex $chains $chain] [lindex $after $first 0]]
+                incr matched
+            } else {
+                lappend nextLinks -1
+            }
+            if {$found > 1} {
+                incr extra [expr {$found - 1}]
+            }
+        }
+
+        incr errors [expr {$expected - $matched + $extra}]
+        set links $nextLinks
+    }
+
+    set complete {}
+    foreach chain $chains {
+        if {[llength $chain] == [llength $edges] + 1} {
+            lappend complete $chain
+        }
+    }
+    return [list $errors $complete]
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+proc read_run {folder label} {
+    if {$label eq ""} {
+        set windowPath [file join $folder window.txt]
+        set tapsPath [file join $folder taps.txt]
+        set label run
+    } else {
+        set windowPath [file join $folder window_$label.txt]
+        set tapsPath [file join $folder taps_$label.txt]
+    }
+    set window [read_window $windowPath]
+    lassign [read_edges $tapsPath [dict get $window vdd]] edges recordEnd
+    lassign [match_edges $edges $recordEnd [dict get $window start] [dict get $window stop] $label] errors chains
+    set drift [expr {max(abs([dict get $window vbn_drift_pct]), abs([dict get $window vbp_drift_pct]))}]
+    dict create label $label errors $errors drift $drift chains $chains
+}
+
+proc edge_name {polarity} {
+    expr {$polarity ? "rising" : "falling"}
+}
+
+proc chains_of {run polarity} {
+    set selected {}
+    foreach chain [dict get $run chains] {
+        if {[lindex $chain 0] == $polarity} {
+            lappend selected [lrange $chain 1 end]
+        }
+    }
+    if {[llength $selected] == 0} {
+        fail "no [edge_name $polarity] edge lies in the window of [dict get $run label]"
+    }
+    return $selected
+}
+
+# mean delay of each stage, TAP0 -> TAP1 first
+proc stage_means {run polarity} {
+    set chains [chains_of $run $polarity]
+    set means {}
+    for {set stage 1} {$stage <= 8} {incr stage} {
+        set delays {}
+        foreach chain $chains {
+            lappend delays [expr {[lindex $chain [expr {$stage + 1}]] - [lindex $chain $stage]}]
+        }
+        lappend means [mean $delays]
+    }
+    return $means
+}
+
+# mean latency of TAP0 .. TAP8 from the CLK edge
+proc tap_latencies {run polarity} {
+    set chains [chains_of $run $polarity]
+    set means {}
+    for {set tap 1} {$tap <= 9} {incr tap} {
+        set delays {}
+        foreach chain $chains {
+            lappend delays [expr {[lindex $chain $tap] - [lindex $chain 0]}]
+        }
+        lappend means [mean $delays]
+    }
+    return $means
+}
+
+proc mean_stage_delay {run polarity} {
+    set delays {}
+    foreach chain [chains_of $run $polarity] {
+        lappend delays [expr {([lindex $chain 9] - [lindex $chain 1]) / 8.0}]
+    }
+    mean $delays
+}
+
+proc line_delays {run polarity} {
+    set delays {}
+    foreach chain [chains_of $run $polarity] {
+        lappend delays [expr {[lindex $chain 9] - [lindex $chain 0]}]
+    }
+    return $delays
+}
+
+proc print_run_table {runs} {
+    puts [format "%-12s %10s %10s" run rise_ps fall_ps]
+    foreach run $runs {
+        puts [format "%-12s %10.1f %10.1f" [dict get $run label] \
+            [expr {[mean_stage_delay $run 1] * 1e12}] [expr {[mean_stage_delay $run 0] * 1e12}]]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Figures of each bench
+# ----------------------------------------------------------------------------
+
+proc report_full_code {runs} {
+    set run [lindex $runs 0]
+    set rise [stage_means $run 1]
+    set fall [stage_means $run 0]
+    figure_ps stage_delay_max_ps [tcl::mathfunc::max {*}$rise {*}$fall]
+    figure_ps stage_delay_min_ps [tcl::mathfunc::min {*}$rise {*}$fall]
+    figure_ps stage_rise_mean_ps [mean $rise]
+    figure_ps stage_fall_mean_ps [mean $fall]
+}
+
+proc report_lowest_code {runs} {
+    set run [lindex $runs 0]
+    set rise [stage_means $run 1]
+    set fall [stage_means $run 0]
+    figure_ps stage_delay_min_ps [tcl::mathfunc::min {*}$rise {*}$fall]
+    figure_ps stage_delay_max_ps [tcl::mathfunc::max {*}$rise {*}$fall]
+}
+
+proc report_line_code3 {runs} {
+    set run [lindex $runs 0]
+    set riseTaps [tap_latencies $run 1]
+    set fallTaps [tap_latencies $run 0]
+    set rise [stage_means $run 1]
+    set fall [stage_means $run 0]
+
+    puts "Tap latency from CLK (ps)"
+    puts [format "%-8s %10s %10s" tap rise fall]
+    for {set tap 0} {$tap < 9} {incr tap} {
+        puts [format "%-8s %10.1f %10.1f" TAP$tap \
+            [expr {[lindex $riseTaps $tap] * 1e12}] [expr {[lindex $fallTaps $tap] * 1e12}]]
+    }
+    puts ""
+    puts "Stage delay (ps)"
+    puts [format "%-8s %10s %10s" stage rise fall]
+    for {set stage 0} {$stage < 8} {incr stage} {
+        puts [format "%-8s %10.1f %10.1f" [expr {$stage + 1}] \
+            [expr {[lindex $rise $stage] * 1e12}] [expr {[lindex $fall $stage] * 1e12}]]
+    }
+    puts ""
+    figure_ps stage_delay_mean_ps [mean [concat $rise $fall]]
+}
+
+proc report_mismatch {runs} {
+    set run [lindex $runs 0]
+    set rise [stage_means $run 1]
+    set fall [stage_means $run 0]
+    set riseSigma [expr {100.0 * [sample_sigma $rise] / [mean $rise]}]
+    set fallSigma [expr {100.0 * [sample_sigma $fall] / [mean $fall]}]
+    figure_pct stage_sigma_pct [expr {max($riseSigma, $fallSigma)}]
+    figure_pct stage_sigma_rise_pct $riseSigma
+    figure_pct stage_sigma_fall_pct $fallSigma
+}
+
+proc report_supply_sweep {runs} {
+    print_run_table $runs
+    foreach polarity {1 0} name {rise fall} {
+        set delays {}
+        foreach run $runs {
+            lappend delays [mean_stage_delay $run $polarity]
+            if {[dict get $run label] eq "vdd_1p20"} {
+                set nominal [lindex $delays end]
+            }
+        }
+        set change($name) [expr {100.0 * [spread $delays] / $nominal}]
+    }
+    figure_pct delay_change_pct [expr {max($change(rise), $change(fall))}]
+    figure_pct delay_change_rise_pct $change(rise)
+    figure_pct delay_change_fall_pct $change(fall)
+}
+
+proc report_temperature_sweep {runs} {
+    print_run_table $runs
+    foreach polarity {1 0} name {rise fall} {
+        foreach run $runs {
+            if {[dict get $run label] eq "temp_27"} {
+                set nominal [mean_stage_delay $run $polarity]
+            }
+        }
+        set worst 0.0
+        foreach run $runs {
+            set deviation [expr {100.0 * abs([mean_stage_delay $run $polarity] - $nominal) / $nominal}]
+            set worst [expr {max($worst, $deviation)}]
+        }
+        set drift($name) $worst
+    }
+    figure_pct drift_pct [expr {max($drift(rise), $drift(fall))}]
+    figure_pct drift_rise_pct $drift(rise)
+    figure_pct drift_fall_pct $drift(fall)
+}
+
+proc report_supply_noise {runs} {
+    set run [lindex $runs 0]
+    foreach polarity {1 0} name {rise fall} {
+        set delays [line_delays $run $polarity]
+        if {[llength $delays] < 2} {
+            fail "the window holds [llength $delays] [edge_name $polarity] edge, too few for a spread"
+        }
+        set swing($name) [expr {100.0 * [spread $delays] / [mean $delays]}]
+        set average($name) [mean $delays]
+    }
+    figure_pct delay_pp_pct [expr {max($swing(rise), $swing(fall))}]
+    figure_pct delay_pp_rise_pct $swing(rise)
+    figure_pct delay_pp_fall_pct $swing(fall)
+    figure_ps line_delay_rise_ps $average(rise)
+    figure_ps line_delay_fall_ps $average(fall)
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+if {$argc != 1 || [lindex $argv 0] ni $kinds} {
+    puts stderr "usage: tclsh line_post.tcl KIND   (KIND is one of: [join $kinds {, }])"
+    exit 1
+}
+set kind [lindex $argv 0]
+
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set folder $env(SIGNOFF_DIR)
+} else {
+    set folder [pwd]
+}
+
+# read every run
+set runs {}
+if {[dict exists $sweeps $kind]} {
+    foreach label [dict get $sweeps $kind] {
+        lappend runs [read_run $folder $label]
+    }
+} else {
+    lappend runs [read_run $folder ""]
+}
+
+# edge errors and bias drift
+set errors 0
+set drift 0.0
+foreach run $runs {
+    incr errors [dict get $run errors]
+    set drift [expr {max($drift, [dict get $run drift])}]
+}
+figure edge_errors $errors %d
+figure bias_drift_pct $drift %.4f
+
+if {$drift > $driftLimit} {
+    withhold "the bias drifts by [format %.4f $drift] % over the window, more than $driftLimit %, so the bias has not settled"
+}
+if {$errors > 0} {
+    withhold "$errors edges were lost, extra or out of order, so no delay can be taken"
+}
+
+report_$kind $runs
+exit 0
