@@ -10,7 +10,7 @@ CONFIG     := signoff/delay_line.toml
 LEAVES     := current_reference current_dac delay_cell input_receiver edge_restorer
 NETLISTS   := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists array tcltest signoff test run review clean
+.PHONY: all netlists array drawn tcltest signoff test run review clean
 
 all: netlists
 
@@ -24,7 +24,15 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "error: xschem wrote no netlist for $<"; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "error: $@ has no .subckt $*"; exit 1; }
 
-netlists: $(NETLISTS) array
+netlists: $(NETLISTS) array drawn
+
+# generated schematic
+# The committed current_dac schematic must equal its generator's output.
+drawn:
+	@mkdir -p $(BUILD)
+	python3 scripts/draw_current_dac.py $(BUILD)/current_dac.sch
+	@cmp -s $(BUILD)/current_dac.sch xschem/current_dac.sch || \
+	  { echo "error: xschem/current_dac.sch differs from scripts/draw_current_dac.py"; exit 1; }
 
 # generated array netlist
 # The committed spice/cell_array.spice must equal the generator's output.

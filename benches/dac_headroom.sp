@@ -113,8 +113,12 @@ meas tran isink_end find isink at=3u
 meas tran isource_end find isource at=3u
 
 * least Vds - Vdsat over outputs, cascodes and masters
+* A device that is not found leaves m at its preset -1 V, so the row fails.
 let margin = 1
 foreach dev xmnuu xmnu0 xmnu1 xmnu2 xmnu3 xmnu4 xmncu xmnc0 xmnc1 xmnc2 xmnc3 xmnc4 xmmn
+  let m = -1
+  let vds = 0
+  let vdss = 0
   let vds = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vds])
   let vdss = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vdss])
   let m = vds[length(vds) - 1] - vdss[length(vdss) - 1]
@@ -123,6 +127,9 @@ foreach dev xmnuu xmnu0 xmnu1 xmnu2 xmnu3 xmnu4 xmncu xmnc0 xmnc1 xmnc2 xmnc3 xm
   end
 end
 foreach dev xmpuu xmpu0 xmpu1 xmpu2 xmpu3 xmpu4 xmpcu xmpc0 xmpc1 xmpc2 xmpc3 xmpc4 xmmp
+  let m = -1
+  let vds = 0
+  let vdss = 0
   let vds = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vds])
   let vdss = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vdss])
   let m = vds[length(vds) - 1] - vdss[length(vdss) - 1]

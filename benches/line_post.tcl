@@ -233,6 +233,9 @@ proc read_edges {path vdd} {
 # edges of that tap between the previous tap's matched edge and that tap's
 # next edge are examined: the first must have the same polarity to match,
 # and every further one is an extra. A lost edge stays lost at later taps.
+# A tap edge that comes after the previous tap's next edge counts as lost, so
+# a stage slower than the pulse at its input (not only the half period) reads
+# as edge errors.
 # Returns the error count and one {polarity t_clk t_tap0 .. t_tap8} chain
 # for every edge that reached TAP8.
 proc match_edges {edges recordEnd start stop label} {

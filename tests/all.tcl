@@ -11,7 +11,10 @@ configure -testdir [file dirname [file normalize [info script]]] -file *.test -s
 # runAllTests does not set the exit code, so failures are counted from the
 # summary it prints. tcltest appends to its output file, so the log of an
 # earlier run is deleted first to keep its summary out of the count.
-set log [file join [temporaryDirectory] all_tests.log]
+set scratch [file join [file dirname [file dirname [file normalize [info script]]]] build tcltest]
+file mkdir $scratch
+configure -tmpdir $scratch
+set log [file join $scratch all_tests.log]
 file delete -force $log
 configure -outfile $log
 runAllTests

@@ -1,0 +1,118 @@
+lowest_code -- whole line at code 0, 25 MHz, after a stopped clock
+* ============================================================================
+* lowest_code.sp -- whole line at code 0, 25 MHz, after a stopped clock
+* ============================================================================
+
+.include $ROOT/spice/delay_line.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* timing
+* The clock stays low while the bias lines settle after the supply ramp, is
+* then stopped 1 us high and 1 us low, and runs six cycles. Every edge from
+* the first rising one on is counted, so the armed trigger nodes must hold
+* through both stops.
+.param period=40n settle=6u cycles=6
+
+* supply and clock
+Vdd VDD 0 pwl(0 0 100n {vdd})
+Vload VDDLOAD 0 pwl(0 0 100n {vdd})
+Vss VSS 0 0
+Vstop clock_stop VSS pwl(0 0 {settle} 0 {settle + 50p} {vdd} {settle + 1u} {vdd} {settle + 1u + 50p} 0)
+Vclock clock_source clock_stop pulse(0 {vdd} {settle + 2u} 50p 50p {period/2 - 50p} {period})
+Rsource clock_source CLK 50
+
+* line, code 0, slope code 2
+Xline CLK VSS VSS VSS VSS VSS VSS VDD
++ TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 VDD VSS delay_line
+
+* tap loads
+Xload0 out0 TAP0 VDDLOAD VSS sg13g2_inv_1
+Xload1 out1 TAP1 VDDLOAD VSS sg13g2_inv_1
+Xload2 out2 TAP2 VDDLOAD VSS sg13g2_inv_1
+Xload3 out3 TAP3 VDDLOAD VSS sg13g2_inv_1
+Xload4 out4 TAP4 VDDLOAD VSS sg13g2_inv_1
+Xload5 out5 TAP5 VDDLOAD VSS sg13g2_inv_1
+Xload6 out6 TAP6 VDDLOAD VSS sg13g2_inv_1
+Xload7 out7 TAP7 VDDLOAD VSS sg13g2_inv_1
+Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
+
+.save v(CLK) v(TAP0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5) v(TAP6) v(TAP7) v(TAP8)
+.save v(VDD) v(xline.vbn) v(xline.vbp) v(xline.q3) v(xline.q4)
+.save v(xline.xarray.sink4) v(xline.xarray.source4) v(xline.xarray.sink_tail4) v(xline.xarray.source_tail4)
+.save v(xline.xarray.xcell4.xa) v(xline.xarray.xcell4.yb)
+.save @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vds] @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vdss]
+.save @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vds] @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vdss]
+
+.tran 1n {settle + 2u + (cycles + 2)*period}
+
+.control
+run
+
+* counting window, from the rising edge that starts the high stop to the
+* sixth rising edge of the running clock
+meas tran supply avg v(VDD) from=100n to=200n
+let half = supply / 2
+meas tran first_rise when v(CLK)=$&half rise=1
+meas tran run_rise when v(CLK)=$&half rise=3
+meas tran last_rise when v(CLK)=$&half rise=7
+meas tran before_last_rise when v(CLK)=$&half rise=6
+let start = first_rise - 1e-9
+let stop = last_rise + 1e-9
+let before_stop = before_last_rise
+
+* bias drift over the window
+* The first average is taken over the high stop, the last over one period.
+let next = first_rise + 40e-9
+meas tran vbn_first avg v(xline.vbn) from=$&start to=$&next
+meas tran vbn_last avg v(xline.vbn) from=$&before_stop to=$&stop
+let vsg = v(VDD) - v(xline.vbp)
+meas tran vbp_first avg vsg from=$&start to=$&next
+meas tran vbp_last avg vsg from=$&before_stop to=$&stop
+let vbn_drift = 100 * (vbn_last - vbn_first) / vbn_first
+let vbp_drift = 100 * (vbp_last - vbp_first) / vbp_first
+
+* stage 4, rising half: ramp, turn-on and flip
+let trip = supply - 0.4
+meas tran rise_d when v(xline.q3)=$&half rise=1 td=$&run_rise
+meas tran rise_trip when v(xline.xarray.sink4)=$&trip fall=1 td=$&run_rise
+meas tran rise_xa when v(xline.xarray.xcell4.xa)=$&half rise=1 td=$&run_rise
+meas tran rise_q when v(xline.q4)=$&half rise=1 td=$&run_rise
+let ramp_rise_ps = 1e12 * (rise_trip - rise_d)
+let turn_on_rise_ps = 1e12 * (rise_xa - rise_trip)
+let flip_rise_ps = 1e12 * (rise_q - rise_xa)
+print ramp_rise_ps turn_on_rise_ps flip_rise_ps
+
+* stage 4, falling half
+meas tran fall_d when v(xline.q3)=$&half fall=1 td=$&run_rise
+meas tran fall_trip when v(xline.xarray.source4)=0.4 rise=1 td=$&run_rise
+meas tran fall_yb when v(xline.xarray.xcell4.yb)=$&half fall=1 td=$&run_rise
+meas tran fall_q when v(xline.q4)=$&half fall=1 td=$&run_rise
+let ramp_fall_ps = 1e12 * (fall_trip - fall_d)
+let turn_on_fall_ps = 1e12 * (fall_yb - fall_trip)
+let flip_fall_ps = 1e12 * (fall_q - fall_yb)
+print ramp_fall_ps turn_on_fall_ps flip_fall_ps
+
+* least leg Vds - Vdsat, at the trip point of stage 4
+meas tran sink_vds find @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vds] at=$&rise_trip
+meas tran sink_vdss find @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vdss] at=$&rise_trip
+meas tran source_vds find @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vds] at=$&fall_trip
+meas tran source_vdss find @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vdss] at=$&fall_trip
+let sink_margin = abs(sink_vds) - abs(sink_vdss)
+let source_margin = abs(source_vds) - abs(source_vdss)
+let leg_margin_mv = 1000 * sink_margin
+if source_margin < sink_margin
+  let leg_margin_mv = 1000 * source_margin
+end
+print leg_margin_mv
+
+* inputs of the post
+set wr_singlescale
+set wr_vecnames
+wrdata taps.txt v(CLK) v(TAP0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5) v(TAP6) v(TAP7) v(TAP8)
+echo "vdd $&supply" > window.txt
+echo "start $&start" >> window.txt
+echo "stop $&stop" >> window.txt
+echo "vbn_drift_pct $&vbn_drift" >> window.txt
+echo "vbp_drift_pct $&vbp_drift" >> window.txt
+.endc
+.end
