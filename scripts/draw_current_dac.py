@@ -130,7 +130,7 @@ dev("MMN", "n", 8.0, 1.5, 2, "VBN", "VBN", "MNS", "VSS",
     "master sink, replica of the local sink leg")
 dev("MMNS", "n", 2.0, 0.13, 1, "MNS", "VDD", "VSS", "VSS",
     "replica of the leg's rail-end switch, always on")
-dev("MMP", "p", 24.0, 1.0, 4, "VBP", "VBP", "MPS", "VDD",
+dev("MMP", "p", 12.0, 0.5, 2, "VBP", "VBP", "MPS", "VDD",
     "master source, replica of the local source leg")
 dev("MMPS", "p", 4.0, 0.13, 1, "MPS", "VSS", "VDD", "VDD",
     "replica of the leg's rail-end switch, always on")

@@ -591,7 +591,7 @@ C {lab_pin.sym} 2820 3270 0 1 {name=l382 lab=MNS}
 C {lab_pin.sym} 2820 3330 0 1 {name=l383 lab=VSS}
 C {lab_pin.sym} 2820 3300 0 1 {name=l384 lab=VSS}
 T {replica of the leg's rail-end switch, always on} 2740 3350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MMP l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MMP l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 3600 0 0 {name=l385 lab=VBP}
 C {lab_pin.sym} 20 3630 0 1 {name=l386 lab=VBP}
 C {lab_pin.sym} 20 3570 0 1 {name=l387 lab=MPS}

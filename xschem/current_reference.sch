@@ -73,10 +73,12 @@ C {lab_pin.sym} 620 370 0 1 {name=l39 lab=vtb}
 C {lab_pin.sym} 580 400 0 0 {name=l40 lab=vn}
 C {lab_pin.sym} 620 430 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 620 400 0 1 {name=l42 lab=VSS}
-T {dominant pole on the amplifier output} 940 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 370 0 1 {name=l43 lab=vo}
-C {lab_pin.sym} 900 430 0 1 {name=l44 lab=VSS}
+T {dominant pole, about 3 pF in inversion, puts the crossover near 4 MHz below the vx pole} 940 320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MC1 l=16u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 370 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 880 400 0 0 {name=l44 lab=vo}
+C {lab_pin.sym} 920 430 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 920 400 0 1 {name=l124 lab=VSS}
 T {cascode bias current, a quarter of the core} 1240 320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MN5 l=2u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l45 lab=vc}
@@ -183,14 +185,14 @@ C {lab_pin.sym} 1520 1230 0 1 {name=l111 lab=vn}
 C {lab_pin.sym} 1480 1200 0 0 {name=l112 lab=vn}
 C {lab_pin.sym} 1520 1170 0 1 {name=l113 lab=su1}
 C {lab_pin.sym} 1520 1200 0 1 {name=l114 lab=VDD}
-T {start-up follower, long for low leakage} 1840 1120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MSU3 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start-up follower, short so vo rises within a few us at slow} 1840 1120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MSU3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 1 {name=l115 lab=VDD}
 C {lab_pin.sym} 1780 1200 0 0 {name=l116 lab=vx}
 C {lab_pin.sym} 1820 1230 0 1 {name=l117 lab=su2}
 C {lab_pin.sym} 1820 1200 0 1 {name=l118 lab=VSS}
-T {adds a threshold so the path is off when running} 2140 1120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=MSU4 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {adds a threshold so the path is off when running, sized as MSU3} 2140 1120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=MSU4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1230 0 1 {name=l119 lab=vo}
 C {lab_pin.sym} 2080 1200 0 0 {name=l120 lab=vo}
 C {lab_pin.sym} 2120 1170 0 1 {name=l121 lab=su2}
