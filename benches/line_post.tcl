@@ -12,6 +12,7 @@ set sweeps {
 
 set signals    {clk tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8}
 set windowKeys {vdd start stop vbn_drift_pct vbp_drift_pct}
+set optionalKeys {count_start}
 set driftLimit 0.1
 
 # ----------------------------------------------------------------------------
@@ -79,8 +80,10 @@ proc spread {values} {
 # Window file
 # ----------------------------------------------------------------------------
 
+# Edges are counted from count_start where a bench gives it (a stopped clock
+# ahead of the settled window), delays are taken from start.
 proc read_window {path} {
-    global windowKeys
+    global windowKeys optionalKeys
     if {![file isfile $path]} {
         fail "$path is missing"
     }
@@ -98,7 +101,7 @@ proc read_window {path} {
         if {![regexp {^\s*(\S+)\s+(\S+)\s*$} $line -> key value]} {
             fail "$path line $number is not 'key value': $line"
         }
-        if {$key ni $windowKeys} {
+        if {$key ni $windowKeys && $key ni $optionalKeys} {
             fail "$path line $number has the unknown key $key"
         }
         if {[dict exists $window $key]} {
@@ -120,6 +123,12 @@ proc read_window {path} {
     }
     if {[dict get $window stop] <= [dict get $window start]} {
         fail "$path has a window that ends before it starts"
+    }
+    if {![dict exists $window count_start]} {
+        dict set window count_start [dict get $window start]
+    }
+    if {[dict get $window count_start] > [dict get $window start]} {
+        fail "$path starts counting edges after its delay window starts"
     }
     return $window
 }
@@ -331,7 +340,8 @@ proc read_run {folder label} {
     }
     set window [read_window $windowPath]
     lassign [read_edges $tapsPath [dict get $window vdd]] edges recordEnd
-    lassign [match_edges $edges $recordEnd [dict get $window start] [dict get $window stop] $label] errors chains
+    lassign [match_edges $edges $recordEnd [dict get $window count_start] [dict get $window stop] $label] errors
+    lassign [match_edges $edges $recordEnd [dict get $window start] [dict get $window stop] $label] - chains
     set drift [expr {max(abs([dict get $window vbn_drift_pct]), abs([dict get $window vbp_drift_pct]))}]
     dict create label $label errors $errors drift $drift chains $chains
 }

@@ -8,10 +8,11 @@ lowest_code -- whole line at code 0, 25 MHz, after a stopped clock
 
 * timing
 * The clock stays low while the bias lines settle after the supply ramp, is
-* then stopped 1 us high and 1 us low, and runs six cycles. Every edge from
-* the first rising one on is counted, so the armed trigger nodes must hold
-* through both stops.
-.param period=40n settle=6u cycles=6
+* then stopped 1 us high and 1 us low, and runs until the bias has taken up
+* the kicks of the running legs. Edges are counted from the rising edge that
+* starts the high stop, so the armed trigger nodes must hold through both
+* stops; delays are taken over the last ten cycles.
+.param period=40n settle=4u cycles=60
 
 * supply and clock
 Vdd VDD 0 pwl(0 0 100n {vdd})
@@ -48,21 +49,22 @@ Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
 .control
 run
 
-* counting window, from the rising edge that starts the high stop to the
-* sixth rising edge of the running clock
+* counting window
 meas tran supply avg v(VDD) from=100n to=200n
 let half = supply / 2
-meas tran first_rise when v(CLK)=$&half rise=1
-meas tran run_rise when v(CLK)=$&half rise=3
-meas tran last_rise when v(CLK)=$&half rise=7
-meas tran before_last_rise when v(CLK)=$&half rise=6
-let start = first_rise - 1e-9
-let stop = last_rise + 1e-9
-let before_stop = before_last_rise
+let first_edge = 52
+let last_edge = 62
+let next_edge = first_edge + 1
+let before_last_edge = last_edge - 1
+meas tran count_rise when v(CLK)=$&half rise=1
+meas tran start when v(CLK)=$&half rise=$&first_edge
+meas tran next when v(CLK)=$&half rise=$&next_edge
+meas tran stop when v(CLK)=$&half rise=$&last_edge
+meas tran before_stop when v(CLK)=$&half rise=$&before_last_edge
+meas tran run_rise when v(CLK)=$&half rise=$&first_edge
+let count_start = count_rise - 1e-9
 
 * bias drift over the window
-* The first average is taken over the high stop, the last over one period.
-let next = first_rise + 40e-9
 meas tran vbn_first avg v(xline.vbn) from=$&start to=$&next
 meas tran vbn_last avg v(xline.vbn) from=$&before_stop to=$&stop
 let vsg = v(VDD) - v(xline.vbp)
@@ -70,6 +72,11 @@ meas tran vbp_first avg vsg from=$&start to=$&next
 meas tran vbp_last avg vsg from=$&before_stop to=$&stop
 let vbn_drift = 100 * (vbn_last - vbn_first) / vbn_first
 let vbp_drift = 100 * (vbp_last - vbp_first) / vbp_first
+meas tran vbn_swing pp v(xline.vbn) from=$&before_stop to=$&stop
+meas tran vbp_swing pp vsg from=$&before_stop to=$&stop
+let vbn_ripple_mv = 1000 * vbn_swing
+let vbp_ripple_mv = 1000 * vbp_swing
+print vbn_ripple_mv vbp_ripple_mv
 
 * stage 4, rising half: ramp, turn-on and flip
 let trip = supply - 0.4
@@ -110,6 +117,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata taps.txt v(CLK) v(TAP0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5) v(TAP6) v(TAP7) v(TAP8)
 echo "vdd $&supply" > window.txt
+echo "count_start $&count_start" >> window.txt
 echo "start $&start" >> window.txt
 echo "stop $&stop" >> window.txt
 echo "vbn_drift_pct $&vbn_drift" >> window.txt

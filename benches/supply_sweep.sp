@@ -43,10 +43,10 @@ Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
 set values = ( 1.08 1.20 1.32 )
 set taps_files = ( taps_vdd_1p08.txt taps_vdd_1p20.txt taps_vdd_1p32.txt )
 set window_files = ( window_vdd_1p08.txt window_vdd_1p20.txt window_vdd_1p32.txt )
-foreach run_index 1 2 3
-  set value = $values[$run_index]
-  set taps_file = $taps_files[$run_index]
-  set window_file = $window_files[$run_index]
+foreach index 1 2 3
+  set value = $values[$index]
+  set taps_file = $taps_files[$index]
+  set window_file = $window_files[$index]
   alterparam vdd=$value
   reset
   run

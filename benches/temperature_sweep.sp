@@ -43,10 +43,10 @@ Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
 set values = ( -20 0 27 60 105 )
 set taps_files = ( taps_temp_m20.txt taps_temp_0.txt taps_temp_27.txt taps_temp_60.txt taps_temp_105.txt )
 set window_files = ( window_temp_m20.txt window_temp_0.txt window_temp_27.txt window_temp_60.txt window_temp_105.txt )
-foreach run_index 1 2 3 4 5
-  set value = $values[$run_index]
-  set taps_file = $taps_files[$run_index]
-  set window_file = $window_files[$run_index]
+foreach index 1 2 3 4 5
+  set value = $values[$index]
+  set taps_file = $taps_files[$index]
+  set window_file = $window_files[$index]
   option temp=$value
   reset
   run

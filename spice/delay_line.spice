@@ -36,4 +36,9 @@ Xwire_tap7 TAP7 VSS cparasitic C=5f
 Xwire_tap8 TAP8 VSS cparasitic C=5f
 Xwire_d0 D0 VSS cparasitic C=4f
 
+* clock input route
+* About 100 um from the pin to the receiver. Without it the 50 ohm source
+* sees a few fF alone, and ngspice stops on a too small time step.
+Xwire_clk CLK VSS cparasitic C=20f
+
 .ends delay_line

@@ -359,6 +359,19 @@ namespace eval ::line_post_test {
         list $code [value $output edge_errors]
     } -result {0 0}
 
+    test line_post-2.7 {pulse lost after the count start but before the delay window is counted} -body {
+        set folder [folder]
+        set edges [line 4e-9 10 [ps {300 300 300 300 300 300 300 300}] [ps {300 300 300 300 300 300 300 300}]]
+        run_files $folder "" [remove_pulse $edges 0 3] {count_start 0.5e-9}
+        lassign [post $folder full_code] code output
+        list $code [value $output edge_errors] [figure_names $output]
+    } -result {1 12 {edge_errors bias_drift_pct}}
+
+    test line_post-2.8 {early count start leaves the delay figures to the window} -body {
+        lassign [clean_case full_code {300 300 300 300 300 300 300 300} {260 260 260 260 260 260 260 420} {} {count_start 0.5e-9}] code output
+        list $code [near $output {edge_errors 0 stage_delay_max_ps 420.0 stage_delay_min_ps 260.0} 0.06]
+    } -result {0 ok}
+
     test line_post-2.4 {glitch at TAP5 counts two extra edges} -body {
         set folder [folder]
         set edges [line 4e-9 10 [ps {300 300 300 300 300 300 300 300}] [ps {300 300 300 300 300 300 300 300}]]
@@ -549,6 +562,12 @@ namespace eval ::line_post_test {
     test line_post-7.5 {garbled window value} -body {
         broken full_code {
             run_files $folder "" $edges {stop 31.5e-9s}
+        }
+    } -result {1 1 {}}
+
+    test line_post-7.17 {count start after the window start} -body {
+        broken full_code {
+            run_files $folder "" $edges {count_start 9e-9}
         }
     } -result {1 1 {}}
 
