@@ -1,7 +1,6 @@
 * current_dac headroom at code 31
 * ============================================================================
-* dac_headroom.sp
-* current_dac at code 31 with its local legs, margins and bias
+* dac_headroom.sp -- current_dac headroom at code 31 with its legs
 * ============================================================================
 
 .param vdd = 1.2
@@ -28,40 +27,40 @@ vmid    mid    0      {vdd/2}
 vsense0 mid    dn0    0
 xln0    dn0    vbn    sn0    0      sg13_lv_nmos w=8u l=1.5u ng=2
 xsn0    sn0    vdd    0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp0    dp0    vbp    sp0    vdd    sg13_lv_pmos w=24u l=1u ng=4
+xlp0    dp0    vbp    sp0    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
 xsp0    sp0    0      vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
 vsensp0 dp0    mid    0
 xln1    mid    vbn    sn1    0      sg13_lv_nmos w=8u l=1.5u ng=2
 xsn1    sn1    0      0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp1    mid    vbp    sp1    vdd    sg13_lv_pmos w=24u l=1u ng=4
+xlp1    mid    vbp    sp1    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
 xsp1    sp1    vdd    vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
 xln2    mid    vbn    sn2    0      sg13_lv_nmos w=8u l=1.5u ng=2
 xsn2    sn2    0      0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp2    mid    vbp    sp2    vdd    sg13_lv_pmos w=24u l=1u ng=4
+xlp2    mid    vbp    sp2    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
 xsp2    sp2    vdd    vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
 xln3    mid    vbn    sn3    0      sg13_lv_nmos w=8u l=1.5u ng=2
 xsn3    sn3    0      0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp3    mid    vbp    sp3    vdd    sg13_lv_pmos w=24u l=1u ng=4
+xlp3    mid    vbp    sp3    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
 xsp3    sp3    vdd    vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
 xln4    mid    vbn    sn4    0      sg13_lv_nmos w=8u l=1.5u ng=2
 xsn4    sn4    0      0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp4    mid    vbp    sp4    vdd    sg13_lv_pmos w=24u l=1u ng=4
+xlp4    mid    vbp    sp4    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
 xsp4    sp4    vdd    vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
 xln5    mid    vbn    sn5    0      sg13_lv_nmos w=8u l=1.5u ng=2
 xsn5    sn5    0      0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp5    mid    vbp    sp5    vdd    sg13_lv_pmos w=24u l=1u ng=4
+xlp5    mid    vbp    sp5    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
 xsp5    sp5    vdd    vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
 xln6    mid    vbn    sn6    0      sg13_lv_nmos w=8u l=1.5u ng=2
 xsn6    sn6    0      0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp6    mid    vbp    sp6    vdd    sg13_lv_pmos w=24u l=1u ng=4
+xlp6    mid    vbp    sp6    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
 xsp6    sp6    vdd    vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
 xln7    mid    vbn    sn7    0      sg13_lv_nmos w=8u l=1.5u ng=2
 xsn7    sn7    0      0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp7    mid    vbp    sp7    vdd    sg13_lv_pmos w=24u l=1u ng=4
+xlp7    mid    vbp    sp7    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
 xsp7    sp7    vdd    vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
 xln8    mid    vbn    sn8    0      sg13_lv_nmos w=8u l=1.5u ng=2
 xsn8    sn8    0      0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp8    mid    vbp    sp8    vdd    sg13_lv_pmos w=24u l=1u ng=4
+xlp8    mid    vbp    sp8    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
 xsp8    sp8    vdd    vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
 
 * ----------------------------------------------------------------------------

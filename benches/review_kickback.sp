@@ -1,7 +1,6 @@
 * current_dac kickback and bias settling
 * ============================================================================
-* review_kickback.sp
-* current_dac bias ripple from one switching leg, and bias tau
+* review_kickback.sp -- bias kick from one switching leg, and bias tau
 * ============================================================================
 
 .param vdd = 1.2
@@ -73,39 +72,39 @@ vsensn  mid    kdn1   0
 vsensp  kdp1   mid    0
 xkln0  mid     vbn3  ksn0  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xksn0  ksn0   tog   0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xklp0  mid     vbp3  ksp0  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xklp0  mid     vbp3  ksp0  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xksp0  ksp0   togb  vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 xkln1  kdn1    vbn3  ksn1  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xksn1  ksn1   vdd   0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xklp1  kdp1    vbp3  ksp1  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xklp1  kdp1    vbp3  ksp1  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xksp1  ksp1   0     vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 xkln2  mid     vbn3  ksn2  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xksn2  ksn2   0     0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xklp2  mid     vbp3  ksp2  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xklp2  mid     vbp3  ksp2  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xksp2  ksp2   vdd   vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 xkln3  mid     vbn3  ksn3  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xksn3  ksn3   0     0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xklp3  mid     vbp3  ksp3  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xklp3  mid     vbp3  ksp3  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xksp3  ksp3   vdd   vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 xkln4  mid     vbn3  ksn4  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xksn4  ksn4   0     0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xklp4  mid     vbp3  ksp4  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xklp4  mid     vbp3  ksp4  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xksp4  ksp4   vdd   vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 xkln5  mid     vbn3  ksn5  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xksn5  ksn5   0     0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xklp5  mid     vbp3  ksp5  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xklp5  mid     vbp3  ksp5  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xksp5  ksp5   vdd   vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 xkln6  mid     vbn3  ksn6  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xksn6  ksn6   0     0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xklp6  mid     vbp3  ksp6  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xklp6  mid     vbp3  ksp6  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xksp6  ksp6   vdd   vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 xkln7  mid     vbn3  ksn7  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xksn7  ksn7   0     0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xklp7  mid     vbp3  ksp7  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xklp7  mid     vbp3  ksp7  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xksp7  ksp7   vdd   vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 xkln8  mid     vbn3  ksn8  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xksn8  ksn8   0     0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xklp8  mid     vbp3  ksp8  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xklp8  mid     vbp3  ksp8  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xksp8  ksp8   vdd   vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
@@ -116,39 +115,39 @@ xdut0   iref0  0 0 0 0 0       vbn0 vbp0   vdd 0   current_dac
 
 xzln0  mid     vbn0  zsn0  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xzsn0  zsn0   0     0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xzlp0  mid     vbp0  zsp0  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xzlp0  mid     vbp0  zsp0  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xzsp0  zsp0   vdd   vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 xzln1  mid     vbn0  zsn1  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xzsn1  zsn1   0     0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xzlp1  mid     vbp0  zsp1  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xzlp1  mid     vbp0  zsp1  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xzsp1  zsp1   vdd   vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 xzln2  mid     vbn0  zsn2  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xzsn2  zsn2   0     0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xzlp2  mid     vbp0  zsp2  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xzlp2  mid     vbp0  zsp2  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xzsp2  zsp2   vdd   vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 xzln3  mid     vbn0  zsn3  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xzsn3  zsn3   0     0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xzlp3  mid     vbp0  zsp3  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xzlp3  mid     vbp0  zsp3  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xzsp3  zsp3   vdd   vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 xzln4  mid     vbn0  zsn4  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xzsn4  zsn4   0     0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xzlp4  mid     vbp0  zsp4  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xzlp4  mid     vbp0  zsp4  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xzsp4  zsp4   vdd   vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 xzln5  mid     vbn0  zsn5  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xzsn5  zsn5   0     0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xzlp5  mid     vbp0  zsp5  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xzlp5  mid     vbp0  zsp5  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xzsp5  zsp5   vdd   vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 xzln6  mid     vbn0  zsn6  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xzsn6  zsn6   0     0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xzlp6  mid     vbp0  zsp6  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xzlp6  mid     vbp0  zsp6  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xzsp6  zsp6   vdd   vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 xzln7  mid     vbn0  zsn7  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xzsn7  zsn7   0     0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xzlp7  mid     vbp0  zsp7  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xzlp7  mid     vbp0  zsp7  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xzsp7  zsp7   vdd   vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 xzln8  mid     vbn0  zsn8  0    sg13_lv_nmos w=8u l=1.5u ng=2
 xzsn8  zsn8   0     0      0    sg13_lv_nmos w=2u l=0.13u ng=1
-xzlp8  mid     vbp0  zsp8  vdd  sg13_lv_pmos w=24u l=1u ng=4
+xzlp8  mid     vbp0  zsp8  vdd  sg13_lv_pmos w=12u l=0.5u ng=2
 xzsp8  zsp8   vdd   vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
