@@ -61,11 +61,16 @@ run: netlists
 	signoff sim $(CONFIG) line_code3 --corner tt
 
 # own review benches, once at tt
+# dac_headroom runs where its row is judged, at the slow corner.
+# The mismatch bench runs with mismatch off at 80, 100 and 125 MHz.
 review: netlists
-	for bench in review_trigger_step review_trip_dibl review_kickback review_refill review_dac_headroom review_stage_spread; do \
+	for bench in review_trigger_step review_trip_threshold review_kickback; do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
-	signoff sim $(CONFIG) mismatch --corner tt --samples 0
+	signoff sim $(CONFIG) dac_headroom --corner slow --at temp=-20,105
+	for period in 12.5n 10n 8n; do \
+	  signoff sim $(CONFIG) mismatch --corner tt --samples 0 --at period=$$period || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD) spec

@@ -363,32 +363,30 @@ proc chains_of {run polarity} {
     return $selected
 }
 
-# mean delay of each stage, TAP0 -> TAP1 first
-proc stage_means {run polarity} {
+# mean interval of each chain column from the column before it or from the
+# CLK edge; column 1 is TAP0
+proc column_means {run polarity first from_clock} {
     set chains [chains_of $run $polarity]
     set means {}
-    for {set stage 1} {$stage <= 8} {incr stage} {
+    for {set column $first} {$column <= 9} {incr column} {
         set delays {}
         foreach chain $chains {
-            lappend delays [expr {[lindex $chain [expr {$stage + 1}]] - [lindex $chain $stage]}]
+            set origin [lindex $chain [expr {$from_clock ? 0 : $column - 1}]]
+            lappend delays [expr {[lindex $chain $column] - $origin}]
         }
         lappend means [mean $delays]
     }
     return $means
 }
 
-# mean latency of TAP0 .. TAP8 from the CLK edge
+# stage delays, TAP0 -> TAP1 first
+proc stage_means {run polarity} {
+    column_means $run $polarity 2 0
+}
+
+# TAP0 .. TAP8 from the CLK edge
 proc tap_latencies {run polarity} {
-    set chains [chains_of $run $polarity]
-    set means {}
-    for {set tap 1} {$tap <= 9} {incr tap} {
-        set delays {}
-        foreach chain $chains {
-            lappend delays [expr {[lindex $chain $tap] - [lindex $chain 0]}]
-        }
-        lappend means [mean $delays]
-    }
-    return $means
+    column_means $run $polarity 1 1
 }
 
 proc mean_stage_delay {run polarity} {
@@ -430,11 +428,7 @@ proc report_full_code {runs} {
 }
 
 proc report_lowest_code {runs} {
-    set run [lindex $runs 0]
-    set rise [stage_means $run 1]
-    set fall [stage_means $run 0]
-    figure_ps stage_delay_min_ps [tcl::mathfunc::min {*}$rise {*}$fall]
-    figure_ps stage_delay_max_ps [tcl::mathfunc::max {*}$rise {*}$fall]
+    report_full_code $runs
 }
 
 proc report_line_code3 {runs} {

@@ -81,14 +81,8 @@ dev("MNRC", "n", P["nc_w"], P["nc_l"], 1, "NG", "VCN", "NRS", "VSS",
     "input cascode, diode taken at its drain so the input sees the DAC units' Vds")
 dev("MPB3", "p", P["vcp_w"], P["vcp_l"], 1, "VCN", "VCP", "VDD", "VDD",
     "copy of the VCP diode, feeds the VCN diode")
-if P.get("stack"):
-    dev("MNVC", "n", P["nc_w"], P["nc_l"], 1, "VCN", "VCN", "NVC", "VSS",
-        "cascode replica at the cascodes' current density")
-    dev("MNVD", "n", P["vd_w"], P["vd_l"], P["vd_ng"], "NVC", "NVC", "VSS", "VSS",
-        "wide diode in weak inversion, sets the units' Vds")
-else:
-    dev("MNVC", "n", P["vcn_w"], P["vcn_l"], 1, "VCN", "VCN", "VSS", "VSS",
-        "weak diode, L set for equal margins of nMOS unit and cascode at code 31, slow")
+dev("MNVC", "n", P["vcn_w"], P["vcn_l"], 1, "VCN", "VCN", "VSS", "VSS",
+    "weak diode, L set for equal margins of nMOS unit and cascode at code 31, slow")
 
 # nMOS DAC, sinks (n+1) units from the master source
 branches = [("U", 1)] + [(str(k), 2 ** k) for k in range(5)]
@@ -140,10 +134,6 @@ dev("MDN", "n", P["dcn_w"] * P["dcn_ng"], P["dcn_l"], P["dcn_ng"], "VSS", "VBN",
     "VBN decoupling, 2560 um2: one leg moves another 0.22 % at code 3, 10 tau is 4.3 us at code 0")
 dev("MDP", "p", P["dcp_w"] * P["dcp_ng"], P["dcp_l"], P["dcp_ng"], "VDD", "VBP", "VDD", "VDD",
     "VBP decoupling, 3200 um2, larger because the source leg has twice the gate: 0.24 % at code 3")
-
-if sys.argv[1:2] == ["json"]:
-    print(json.dumps(devices, indent=1))
-    sys.exit(0)
 
 out = []
 out.append("v {xschem version=3.4.5 file_version=1.2}")

@@ -173,27 +173,39 @@ C {lab_pin.sym} 920 1230 0 1 {name=l103 lab=vn}
 C {lab_pin.sym} 880 1200 0 0 {name=l104 lab=vp}
 C {lab_pin.sym} 920 1170 0 1 {name=l105 lab=VDD}
 C {lab_pin.sym} 920 1200 0 1 {name=l106 lab=VDD}
-T {start-up follower, long for low leakage} 1240 1120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MSU1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l107 lab=VDD}
-C {lab_pin.sym} 1180 1200 0 0 {name=l108 lab=vp}
-C {lab_pin.sym} 1220 1230 0 1 {name=l109 lab=su1}
-C {lab_pin.sym} 1220 1200 0 1 {name=l110 lab=VSS}
-T {adds a threshold so the path is off when running} 1540 1120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=MSU2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1230 0 1 {name=l111 lab=vn}
+T {weak pull-up of the start-up sense node, long so it draws under 1 uA} 1240 1120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MSU1 l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1230 0 1 {name=l107 lab=su1}
+C {lab_pin.sym} 1180 1200 0 0 {name=l108 lab=VSS}
+C {lab_pin.sym} 1220 1170 0 1 {name=l109 lab=VDD}
+C {lab_pin.sym} 1220 1200 0 1 {name=l110 lab=VDD}
+T {senses vn, twice MB1 so su1 falls once the PTAT loop runs} 1540 1120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MSU2 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 1 {name=l111 lab=su1}
 C {lab_pin.sym} 1480 1200 0 0 {name=l112 lab=vn}
-C {lab_pin.sym} 1520 1170 0 1 {name=l113 lab=su1}
-C {lab_pin.sym} 1520 1200 0 1 {name=l114 lab=VDD}
-T {start-up follower, short so vo rises within a few us at slow} 1840 1120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MSU3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1170 0 1 {name=l115 lab=VDD}
-C {lab_pin.sym} 1780 1200 0 0 {name=l116 lab=vx}
-C {lab_pin.sym} 1820 1230 0 1 {name=l117 lab=su2}
-C {lab_pin.sym} 1820 1200 0 1 {name=l118 lab=VSS}
-T {adds a threshold so the path is off when running, sized as MSU3} 2140 1120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=MSU4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 1230 0 1 {name=l119 lab=vo}
+C {lab_pin.sym} 1520 1230 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 1520 1200 0 1 {name=l114 lab=VSS}
+T {weak pull-up of the core sense node, as MSU1} 1840 1120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=MSU3 l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1230 0 1 {name=l115 lab=su2}
+C {lab_pin.sym} 1780 1200 0 0 {name=l116 lab=VSS}
+C {lab_pin.sym} 1820 1170 0 1 {name=l117 lab=VDD}
+C {lab_pin.sym} 1820 1200 0 1 {name=l118 lab=VDD}
+T {senses vo, as MN1 so su2 falls once the core runs} 2140 1120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MSU4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1170 0 1 {name=l119 lab=su2}
 C {lab_pin.sym} 2080 1200 0 0 {name=l120 lab=vo}
-C {lab_pin.sym} 2120 1170 0 1 {name=l121 lab=su2}
-C {lab_pin.sym} 2120 1200 0 1 {name=l122 lab=VDD}
+C {lab_pin.sym} 2120 1230 0 1 {name=l121 lab=VSS}
+C {lab_pin.sym} 2120 1200 0 1 {name=l122 lab=VSS}
+T {start-up injector, pulls vp down while vn is low, one threshold so it works at 1.08 V, -20 C} 2440 1120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=MSU5 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 1 {name=l127 lab=vp}
+C {lab_pin.sym} 2380 1200 0 0 {name=l128 lab=su1}
+C {lab_pin.sym} 2420 1230 0 1 {name=l129 lab=VSS}
+C {lab_pin.sym} 2420 1200 0 1 {name=l130 lab=VSS}
+T {core injector, pulls vg down while vo is low so the amplifier drives vo up} 2740 1120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1200 0 0 {name=MSU6 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 1170 0 1 {name=l131 lab=vg}
+C {lab_pin.sym} 2680 1200 0 0 {name=l132 lab=su2}
+C {lab_pin.sym} 2720 1230 0 1 {name=l133 lab=VSS}
+C {lab_pin.sym} 2720 1200 0 1 {name=l134 lab=VSS}

@@ -1,0 +1,145 @@
+.. ============================================================================
+.. design_notes.rst -- design failures met on the first cut, cause and fix
+.. ============================================================================
+
+Delay Line Design Notes
+=======================
+
+1. Scope
+--------
+
+Each note below is a failure met while the first cut of the line was built,
+with its cause and its fix. Every figure names its bench and corner. All runs
+are on the schematic netlist (leaf schematics netlisted by xschem, SPICE above
+them, estimated wire loads); no layout exists yet. Section 4 keeps the rows
+that are still open, with the attempts made on each.
+
+2. Bias and reference
+---------------------
+
+2.1 Code 0 read 1.25 ns before the bias had settled
+    Cause: the first benches started the clock 200 ns after the supply ramp.
+    VBN and VBP, with their MOS decoupling, settle with a time constant of
+    about 300 ns at code 0, so the legs ran far above one unit current and
+    lowest_code printed 1.25 ns a stage. Fix: every line bench holds the clock
+    still for 4 us after the ramp and withholds its figures when the bias
+    drifts more than 0.1 % over the window.
+
+2.2 Bias drift after the clock starts at code 0
+    Cause: when the clock starts, every stage's legs switch once a cycle and
+    each takes channel charge from VBN. At code 0 the lines moved about 3 mV
+    (1.2 % of the unit current) and recovered with a time constant near
+    300 ns, longer than the window the bench first used. Fix: lowest_code
+    counts edges from the stopped clock onward but takes its delays over the
+    last ten of 60 cycles, when the drift printed by the bench is inside
+    0.1 %.
+
+2.3 Reference start-up too slow at the slow corner
+    Cause: the start-up followers were long devices chosen for low leakage.
+    At ss, -20 C after the 1 ms ramp the amplifier output rose so slowly that
+    the loop currents had not reached 1 % of their final value when the
+    bench read them. Fix: the followers MSU3 and MSU4 were made 1/0.5 um.
+    reference_startup now prints started = 1 at tt, slow and fast for all four
+    TRIM codes.
+
+2.4 Compensation capacitor
+    Cause: about 3 pF of cap_cmim beside the amplifier would have taken
+    roughly eight times the area of a gate-oxide capacitor. Fix: the
+    compensation is an nMOS capacitor (MC1, 16/16 um, two fingers) held in
+    inversion. reference_loop prints a phase margin of 66.9, 68.8 and 69.6
+    degrees at tt, slow and fast.
+
+2.5 Wide single-finger devices
+    Cause: wide devices drawn as one finger did not behave as the same
+    device split into fingers, so masters and legs of different finger
+    counts did not track. Fix: wide devices are split with ng, and each
+    master has the geometry of the leg it feeds.
+
+3. DAC and legs
+---------------
+
+3.1 Direct mirror error at full code
+    Cause: the first DAC mirrored IREF straight into its binary branches,
+    whose drains sat at different Vds, so the summed current did not follow
+    (n + 1) units. Fix: the DAC is cascoded, with one always-on unit and five
+    binary branches summed into the master sink and source.
+
+3.2 Leakage of switched-off branches
+    Cause: an off branch still leaked into the bias lines when hot. Fix: the
+    branch gates are switched by 1 um long devices and held off, and the
+    source node of each off branch is parked at its rail so that it draws
+    nothing from VBP or VBN.
+
+3.3 Master replica
+    Cause: the master sink and source copied the legs but not their
+    rail-end switches, so a running leg saw a different source voltage from
+    its master. Fix: each master has a replica switch held on in series.
+
+3.4 Source leg slowed the falling edge
+    Cause: a 24/1 um source leg put so much drain capacitance on the falling
+    trigger node that the falling half ran well behind the rising half at
+    code 3. Fix: the source leg is 12/0.5 um in two fingers, which
+    still holds 0.3 V of saturation voltage at code 31, slow.
+
+4. Simulation
+-------------
+
+4.1 Time step too small at the last stage
+    Cause: the dummy stage that loads Q8 had its trigger nodes tied to the
+    rails. Its regenerating nodes then floated whenever Q8 was high, and
+    lowest_code stopped with a time step too small, reported on CLK, each time
+    stage 8 flipped. A 20 fF clock route, rshunt, gmin and a lower integration
+    order did not help; trapezoidal integration or removing the dummy did.
+    Fix: the dummy is a full ninth stage with its own legs and trigger nodes,
+    so Q8 drives exactly the load of Q1 to Q7 and no node floats.
+
+4.2 Loop variables in ngspice sweeps
+    Cause: a control variable named run_index did not expand inside a list
+    index, and "1p08" as a label was read as a number. The sweep benches
+    then ran one supply three times. Fix: the loops use index and labels such
+    as v108.
+
+5. Open rows and attempts
+-------------------------
+
+5.1 Supply sensitivity at code 3
+    The limit is 4 %. The legs are short enough to hold 0.3 V of saturation
+    voltage at code 31, slow, and at code 3 they run in weak inversion, where
+    drain-induced barrier lowering raises the leg current by about 12 % from
+    1.08 to 1.32 V. With ideal bias and masters at tt the cell with its legs
+    moves -5.7 % (rising) and -5.9 % (falling) over the range. The larger
+    feed-through of the precharge devices at the high supply offsets part of
+    it.
+
+    Attempt 1: sink leg 4/3 um and source leg 6/1 um gave 3.4 and 4.3 %.
+    Attempt 2: sink leg 2/3 um and source leg 3/1.5 um gave 2.3 and 4.2 %.
+    Both raise VBN to 0.85 to 1.11 V at code 31, which leaves no headroom on
+    the trigger node and breaks the full-code delay. The first-cut legs stay;
+    the row needs a leg that is long at code 3 and short at code 31, for
+    example a code-switched pair of legs per stage.
+
+5.2 Delay range
+    The first cut spans a ratio of about 7.6 from code 0 to code 31 where
+    equation 1 with K near 3.9 ns predicts about 18. At code 0 the ramp is
+    2.0 to 2.4 ns against 3.9 ns from the budget (lowest_code, tt), and at
+    code 31 it is 227 ps against 122 ps (full_code, tt). At code 31 each leg
+    must refill its channel before it delivers its current; at code 0 the
+    unit current in weak inversion sits above its design value. The full-code
+    and code-0 rows are open in signoff/pending.
+
+5.3 Trip threshold of the nMOS trip device
+    review_trip_threshold at tt moves the nMOS trip level 5.0 mV (1.67 %) from
+    1.08 to 1.32 V with MN1 at L = 0.3 um, over the 1 % aim of the budget. The
+    pMOS trip device moves 1.49 mV (0.38 %).
+
+5.4 Precharge feed-through on the trigger nodes
+    review_trigger_step at tt shows the trigger nodes stepping away from the
+    trip level 50 ps after D by 57 to 107 mV (sink) and 60 to 85 mV (source)
+    from 1.08 to 1.32 V. The step comes from the gate overlap of the precharge
+    devices MPR1 and MNR2 and grows with the supply, which moves the delay
+    by 12.5 % (sink) and 8.3 % (source) of the trip voltage over the range.
+
+5.5 DAC headroom at 105 C
+    dac_headroom at the slow process and 1.08 V prints a least saturation
+    margin of 26.7 mV at -20 C and -108.3 mV at 105 C at code 31. The own row
+    dac_headroom is open in signoff/pending.
