@@ -84,14 +84,21 @@ that are still open, with the attempts made on each.
 4. Simulation
 -------------
 
-4.1 Time step too small at the last stage
+4.1 Time step too small at code 0
     Cause: the dummy stage that loads Q8 had its trigger nodes tied to the
-    rails. Its regenerating nodes then floated whenever Q8 was high, and
-    lowest_code stopped with a time step too small, reported on CLK, each time
-    stage 8 flipped. A 20 fF clock route, rshunt, gmin and a lower integration
-    order did not help; trapezoidal integration or removing the dummy did.
-    Fix: the dummy is a full ninth stage with its own legs and trigger nodes,
-    so Q8 drives exactly the load of Q1 to Q7 and no node floats.
+    rails, so its regenerating nodes floated whenever Q8 was high, and
+    lowest_code stopped with a time step too small, reported on CLK, each
+    time stage 8 flipped. A 20 fF clock route, rshunt, gmin and a lower
+    integration order did not help. Fix: the dummy is a full ninth stage with
+    its own legs and trigger nodes, so Q8 drives exactly the load of Q1 to Q7
+    and no node floats.
+
+    The same stop then came later in the run, 2 to 23 ns after a clock edge,
+    at tt and in the first sign-off run at fast, -20 and 105 C. With gear
+    integration the step grows to the 1 ns maximum on the slow code-0 ramps.
+    One tt run each was tried: trapezoidal integration and vntol = 10 uV
+    still stopped, abstol = 100 pA and a 250 ps maximum step ran through. Fix:
+    lowest_code holds the step to 250 ps.
 
 4.2 Loop variables in ngspice sweeps
     Cause: a control variable named run_index did not expand inside a list
