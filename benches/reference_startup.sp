@@ -17,7 +17,7 @@ vdd_dip  VDD_DIP  0 pwl 0 0 10n {vdd} 100u {vdd} 100.01u 0.4 120u 0.4 120.01u {v
 .csparam supply = {vdd}
 
 * A time point at each read time, from the corners of an idle source
-vread read 0 pwl 0 0 10u 0 11u 0 130.01u 0 1.01m 0
+vread read 0 pwl 0 0 2u 0 3u 0 122.01u 0 1.002m 0
 rread read 0 1k
 
 * ----------------------------------------------------------------------------
@@ -171,9 +171,9 @@ tran 2u 1.01m
 * Nominal core (Vsg over rppd), PTAT (MB1) and IREF currents at each corner.
 * IREF is held to its code-2 value, and the four codes lie within 20 % of it.
 * Every current must lie within 30 % of its nominal, and within 1 % of the
-* value that follows the 10 ns ramp, 10 us after its supply has settled.
-* A loop that only leaks its way up after tens of us fails, because the
-* line's own benches start from a supply ramp too.
+* value that follows the 10 ns ramp, 2 us after its supply has settled.
+* The line's own benches start their clock 3 to 4 us after a supply ramp,
+* and the DAC needs about 1 us of that to charge its decoupling.
 if supply < 1.14
   let core_nominal = 8.9e-6
   let ptat_nominal = 1.4e-6
@@ -194,10 +194,10 @@ let spread = 0.01
 
 * read times of the fast, mid, slow and dip supplies
 let read_time = vector(4)
-let read_time[0] = 10u
-let read_time[1] = 11u
-let read_time[2] = 1.01m
-let read_time[3] = 130.01u
+let read_time[0] = 2u
+let read_time[1] = 3u
+let read_time[2] = 1.002m
+let read_time[3] = 122.01u
 
 * first time point at or after each read time
 let sample = vector(4)

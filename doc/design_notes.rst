@@ -35,12 +35,17 @@ that are still open, with the attempts made on each.
     0.1 %.
 
 2.3 Reference start-up too slow at the slow corner
-    Cause: the start-up followers were long devices chosen for low leakage.
-    At ss, -20 C after the 1 ms ramp the amplifier output rose so slowly that
-    the loop currents had not reached 1 % of their final value when the
-    bench read them. Fix: the followers MSU3 and MSU4 were made 1/0.5 um.
-    reference_startup now prints started = 1 at tt, slow and fast for all four
-    TRIM codes.
+    Cause: both start-up paths were followers that stack an nMOS and a pMOS
+    threshold, more than 1.08 V at ss, -20 C. Shorter followers passed
+    reference_startup, which read its currents 10 us after the ramp, but in
+    the whole line at slow the reference left its zero state only after
+    about 2.8 us, so the DAC was still charging when full_code started its
+    clock at 3 us and the line lost 160 edges. Fix: each loop has an
+    injector with a single threshold (MSU5 pulls vp down, MSU6 pulls vg
+    down), switched by an inverter that senses vn or vo (MSU1 to MSU4), so
+    the core runs within 1 us and VBN and VBP settle within 2 us at slow,
+    -20 C. reference_startup now reads 2 us after the ramp; the earlier
+    design fails it at slow and the present one passes at tt, slow and fast.
 
 2.4 Compensation capacitor
     Cause: about 3 pF of cap_cmim beside the amplifier would have taken
