@@ -98,12 +98,17 @@ that are still open, with the attempts made on each.
     its own legs and trigger nodes, so Q8 drives exactly the load of Q1 to Q7
     and no node floats.
 
-    The same stop then came later in the run, 2 to 23 ns after a clock edge,
-    at tt and in the first sign-off run at fast, -20 and 105 C. With gear
-    integration the step grows to the 1 ns maximum on the slow code-0 ramps.
-    One tt run each was tried: trapezoidal integration and vntol = 10 uV
-    still stopped, abstol = 100 pA and a 250 ps maximum step ran through. Fix:
-    lowest_code holds the step to 250 ps.
+    The same stop then came later in the run, 2 to 23 ns after a clock edge
+    while a stage flipped: in lowest_code at tt and fast, in line_code3 at
+    tt and 125 MHz, and in supply_sweep and temperature_sweep at fast. One
+    run each was tried on a failing case. On lowest_code at tt, trapezoidal
+    integration and vntol = 10 uV still stopped, while a 250 ps maximum step
+    and abstol = 100 pA each ran through. On line_code3 at tt, maxord = 2
+    still stopped, while abstol = 100 pA, reltol = 1e-3 and the KLU solver
+    ran through. On lowest_code at fast with both the 250 ps step and
+    abstol = 100 pA, itl4 = 100 and reltol = 1e-3 still stopped, while KLU
+    and trtol = 1 ran through. Fix: every bench runs with KLU and abstol =
+    100 pA, and the code-0 and code-3 benches hold the step to 250 ps.
 
 4.2 Loop variables in ngspice sweeps
     Cause: a control variable named run_index did not expand inside a list
