@@ -18,12 +18,13 @@ that are still open, with the attempts made on each.
 ---------------------
 
 2.1 Code 0 read 1.25 ns before the bias had settled
-    Cause: the first benches started the clock 200 ns after the supply ramp.
-    VBN and VBP, with their MOS decoupling, settle with a time constant of
-    about 300 ns at code 0, so the legs ran far above one unit current and
-    lowest_code printed 1.25 ns a stage. Fix: every line bench holds the clock
-    still for 4 us after the ramp and withholds its figures when the bias
-    drifts more than 0.1 % over the window.
+    Cause: the first benches started the clock shortly after the supply
+    ramp, before VBN and VBP had charged their MOS decoupling (ten time
+    constants are about 4.3 us at code 0), so the legs ran far above one
+    unit current and lowest_code printed 1.25 ns a stage. Fix: every line
+    bench holds the clock still for 3 us (full code) or 4 us after the ramp
+    and withholds its figures when the bias drifts more than 0.1 % over the
+    window.
 
 2.2 Bias drift after the clock starts at code 0
     Cause: when the clock starts, every stage's legs switch once a cycle and

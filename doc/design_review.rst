@@ -65,9 +65,9 @@ the schematic netlist; section 3 lists what was run and what was not.
      - started = 1 only when every loop current settles within 1 % and
        inside its window after every ramp and the dip; phase margin on the
        amplifier loop, PTAT loop gain printed apart.
-     - reference_startup, 16 of 16 runs started at tt, slow and fast; the
-       planted fault reference_no_startup prints started = 0 at tt and
-       slow. reference_loop: 66.9, 68.8 and 69.6 degrees at tt, slow, fast;
+     - reference_startup, read 2 us after each ramp: 16 of 16 runs started
+       at tt, slow and fast; the planted fault reference_no_startup prints
+       started = 0 at tt and slow. reference_loop: 66.9, 68.8 and 69.6 degrees at tt, slow, fast;
        PTAT loop gain 0.46.
    * - R6
      - The turn-on term grows as I^(-2/3) and was taken as small and fixed.
@@ -82,14 +82,17 @@ the schematic netlist; section 3 lists what was run and what was not.
      - medium
      - 4 us of stopped clock after the supply ramp, warm-up cycles, bias
        drift printed and figures withheld above 0.1 %.
-     - Every line bench prints its drift; mismatch with mismatch off
-       (section 2).
+     - Every line bench prints its drift and withholds above 0.1 %. mismatch
+       with mismatch off at tt prints a stage sigma of 0.85 % (80 MHz),
+       0.87 % (100 MHz) and 0.81 % (125 MHz) against 0.2 %: the stages
+       differ by design as well as by bias, open.
    * - R8
      - Kickback of switching legs onto VBN and VBP.
      - medium
      - MOS decoupling of 2560 um2 on VBN and 3200 um2 on VBP.
-     - review_kickback on the DAC; mismatch with mismatch off at 80, 100
-       and 125 MHz with the bias ripple printed (section 2).
+     - mismatch with mismatch off at tt: VBN and VBP ripple 2.04 and
+       1.13 mV at 80 MHz, 0.95 and 0.44 mV at 100 MHz, 1.37 and 0.89 mV at
+       125 MHz, against 1 mV; stage spread as in R7. Open.
    * - R9
      - Armed trigger nodes leak away while the clock is stopped.
      - medium
@@ -164,6 +167,9 @@ schematic netlists.
    * - review_trip_threshold
      - tt
      - once, Vds 1.08 and 1.32 V
+   * - mismatch, --samples 0
+     - tt
+     - once at 80, 100 and 125 MHz
    * - reference_startup, reference_loop
      - tt, slow, fast
      - sign-off run

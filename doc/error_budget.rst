@@ -54,7 +54,29 @@ section 3.
 3. Simulated Terms
 ------------------
 
-SIMULATED
+The terms were measured on stage 4 of the whole line, schematic netlist, by
+full_code (code 31, 250 MHz) and lowest_code (code 0, 25 MHz). The ramp runs
+from the input crossing half the supply to the trigger node reaching the trip
+level, the turn-on from there to the driven node crossing half the supply, and
+the flip from there to the output crossing half the supply. All values are in
+ps; the stage delay is the largest mean delay of any stage and edge.
+
+======= ======= ==== ============ ============= ============ ============= ===========
+Bench   Corner  Code Rise ramp    Rise turn-on  Fall ramp    Fall turn-on  Stage delay
+======= ======= ==== ============ ============= ============ ============= ===========
+full    tt      31   227          138           171          75            382
+full    slow    31   255          158           203          92            445
+full    slow    31   305          165           217          90            499
+        105 C
+full    fast    31   216          122           155          60            347
+lowest  tt      0    1900         835           2430         38            2913
+lowest  slow    0    2095         1325          2519         692           3705
+======= ======= ==== ============ ============= ============ ============= ===========
+
+The flip is 2 to 31 ps on the rising edge and 45 to 87 ps on the falling edge
+at code 31, and 104 to 276 ps at code 0. The least Vds - Vdsat of the local
+legs at their trip point is 336 mV (full_code, slow, 105 C) and 578 mV
+(lowest_code, slow).
 
 4. Split of Each Limit
 ----------------------
@@ -104,4 +126,33 @@ The rows follow from section 2 as below.
 5. Where the Simulations Disagree
 ---------------------------------
 
-DISAGREE
+The first cut departs from the budget in five ways, each shown by the runs
+of section 3.
+
+* The full-code ramp is 227 ps at tt against 122 ps. When a rail-end switch
+  opens, the leg's source floats up and its channel empties, and every edge
+  must refill it before the leg delivers its current. The ramp term at code
+  31 must therefore carry the channel refill, and the full-code row misses
+  400 ps at slow by 45 to 99 ps.
+* The code-0 ramp is 1.9 to 2.5 ns against 3.9 ns at tt. The feed-through of
+  the precharge devices lifts the trigger node away from the trip level by
+  up to 100 mV at each edge (review_trigger_step), and the unit current in
+  weak inversion sits above its design value. The code-0 delay at tt is
+  2.6 to 2.9 ns, so the range from code 0 to code 31 is about 7.6 where
+  equation 1 gives 18.
+* The turn-on term is not symmetric. The nMOS trip device of the falling half
+  turns on in 38 ps at code 0, tt, against 835 ps for the pMOS trip device
+  of the rising half, because its driven node is smaller and its gate swings
+  further past threshold.
+* The legs are 8/1.5 um (sink) and 12/0.5 um (source), 12 and 6 um2 of gate
+  against 40 and 13 um2 in the budget. Legs of budget area cannot reach 0.3 V
+  of saturation voltage at code 31 within the trigger-node headroom at slow
+  (doc/design_notes.rst, section 5.1), so the mismatch share of the local
+  leg is larger than 1.1 %.
+* The supply share of the local legs is larger than 0.7 %. In weak inversion
+  at code 3 the legs' drain-induced barrier lowering moves their current by
+  about 12 % over 1.08 to 1.32 V.
+
+The allocations of section 4 stand as targets. The blocks are to be resized
+against them once the leg is split into a long device for low codes and a
+short one for high codes.

@@ -52,7 +52,7 @@ make run     # whole line at tt on code 3: the nine tap times and the stage dela
 make test    # netlists, Tcl tests of the measurement code, signoff on each configuration
 ```
 
-`make review` runs the own review benches once at tt (results in doc/design_review.rst). CI runs `bash .ci/run`, which installs what it uses, calls `make test` and prints signoff/pending.
+`make review` runs the own review benches once (results in doc/design_review.rst). CI runs `bash .ci/run`, which installs what it uses, calls `make test` and prints signoff/pending.
 
 The project needs `signoff` (see `signoff help`), the sign-off command of this machine, together with ngspice, xschem, Tcl with tcltest, Python 3 and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
