@@ -57,8 +57,11 @@ signoff: netlists
 test: netlists tcltest signoff
 
 # one whole-line run at tt, code 3
+# signoff sim prints the figures on one line, so the tables of the post
+# are printed from its log.
 run: netlists
 	signoff sim $(CONFIG) line_code3 --corner tt
+	@cat $(BUILD)/signoff/delay_line.sim.line_code3/spec/line_code3/tt/post.log
 
 # own review benches, once at tt
 # dac_headroom runs where its row is judged, at the slow corner.
