@@ -84,8 +84,10 @@ the schematic netlist; section 3 lists what was run and what was not.
        drift printed and figures withheld above 0.1 %.
      - Every line bench prints its drift and withholds above 0.1 %. mismatch
        with mismatch off at tt prints a stage sigma of 0.85 % (80 MHz),
-       0.87 % (100 MHz) and 0.81 % (125 MHz) against 0.2 %: the stages
-       differ by design as well as by bias, open.
+       0.87 % (100 MHz) and 0.81 % (125 MHz) against 0.2 %. Stage 1,
+       driven by the receiver and not by a cell, reads about 30 ps
+       (2.5 %) longer on the rising edge than stages 2 to 8 (line_code3,
+       tt). Open.
    * - R8
      - Kickback of switching legs onto VBN and VBP.
      - medium
