@@ -108,8 +108,23 @@ that are still open, with the attempts made on each.
     still stopped, while abstol = 100 pA, reltol = 1e-3 and the KLU solver
     ran through. On lowest_code at fast with both the 250 ps step and
     abstol = 100 pA, itl4 = 100 and reltol = 1e-3 still stopped, while KLU
-    and trtol = 1 ran through. Fix: every bench runs with KLU and abstol =
-    100 pA, and the code-0 and code-3 benches hold the step to 250 ps.
+    and trtol = 1 ran through to 5.1 us.
+
+    Every bench now runs with KLU and abstol = 100 pA, and lowest_code and
+    mismatch hold the step to 250 ps; line_code3 keeps 500 ps, with which
+    its tt run completes. This is not a fix. Each probe ran one case over a
+    short span, and the sign-off run with these settings still stopped in
+    lowest_code at fast (-20, 27 and 105 C), supply_sweep at tt,
+    temperature_sweep at fast, supply_noise at tt and mismatch sample 9,
+    once with the trouble reported on the reference's vg node. The cause is
+    not found; the rows without a figure stand in signoff/pending.
+
+4.3 Sign-off run time
+    The whole sign-off run took 56 minutes on 8 cores, against the 30 of the
+    plan. The 250 ps step and the 4 us of stopped clock make each line run
+    longer than planned, and the sweeps run their supplies and temperatures
+    in sequence in one deck, so supply_sweep at slow and fast and
+    temperature_sweep at tt and slow passed the 30-minute limit of a run.
 
 4.2 Loop variables in ngspice sweeps
     Cause: a control variable named run_index did not expand inside a list
@@ -124,26 +139,30 @@ that are still open, with the attempts made on each.
     The limit is 4 %. The legs are short enough to hold 0.3 V of saturation
     voltage at code 31, slow, and at code 3 they run in weak inversion, where
     drain-induced barrier lowering raises the leg current by about 12 % from
-    1.08 to 1.32 V. With ideal bias and masters at tt the cell with its legs
-    moves -5.7 % (rising) and -5.9 % (falling) over the range. The larger
+    1.08 to 1.32 V. In a probe of one cell with its legs, ideal bias and
+    ideal masters at tt (not kept as a bench), the delay moved -5.7 %
+    (rising) and -5.9 % (falling) over the range. The larger
     feed-through of the precharge devices at the high supply offsets part of
     it.
 
-    Attempt 1: sink leg 4/3 um and source leg 6/1 um gave 3.4 and 4.3 %.
-    Attempt 2: sink leg 2/3 um and source leg 3/1.5 um gave 2.3 and 4.2 %.
+    Attempt 1, same probe: sink leg 4/3 um and source leg 6/1 um gave 3.4
+    and 4.3 %. Attempt 2, same probe: sink leg 2/3 um and source leg
+    3/1.5 um gave 2.3 and 4.2 %.
     Both raise VBN to 0.85 to 1.11 V at code 31, which leaves no headroom on
     the trigger node and breaks the full-code delay. The first-cut legs stay;
     the row needs a leg that is long at code 3 and short at code 31, for
     example a code-switched pair of legs per stage.
 
 5.2 Delay range
-    The first cut spans a ratio of about 7.6 from code 0 to code 31 where
-    equation 1 with K near 3.9 ns predicts about 18. At code 0 the ramp is
-    2.0 to 2.4 ns against 3.9 ns from the budget (lowest_code, tt), and at
-    code 31 it is 227 ps against 122 ps (full_code, tt). At code 31 each leg
-    must refill its channel before it delivers its current; at code 0 the
-    unit current in weak inversion sits above its design value. The full-code
-    and code-0 rows are open in signoff/pending.
+    The first cut spans a ratio of about 7.6 from code 0 to code 31 at tt
+    where equation 1 with K near 3.9 ns predicts about 18. At code 0 the ramp
+    is 1.9 ns (rising) and 2.4 ns (falling) against 3.9 ns in the budget
+    (lowest_code deck at tt, run by hand with the Sparse solver), and at code
+    31 it is 227 ps against 122 ps (full_code, tt). At code 31 each leg must
+    refill its channel before it delivers its current. At code 0 the unit
+    current or the trigger-node capacitance must differ from the budget, and
+    the two are not yet measured apart. The full-code and code-0 rows are
+    open in signoff/pending.
 
 5.3 Trip threshold of the nMOS trip device
     review_trip_threshold at tt moves the nMOS trip level 5.0 mV (1.67 %) from

@@ -55,27 +55,31 @@ section 3.
 ------------------
 
 The terms were measured on stage 4 of the whole line, schematic netlist, by
-full_code (code 31, 250 MHz) and lowest_code (code 0, 25 MHz). The ramp runs
-from the input crossing half the supply to the trigger node reaching the trip
-level, the turn-on from there to the driven node crossing half the supply, and
-the flip from there to the output crossing half the supply. All values are in
-ps; the stage delay is the largest mean delay of any stage and edge.
+full_code (code 31, 250 MHz) and lowest_code (code 0, 25 MHz) in the
+sign-off run. The ramp runs from the input crossing half the supply to the
+trigger node reaching the trip level, the turn-on from there to the driven
+node crossing half the supply, and the flip from there to the output
+crossing half the supply. The stage delay is the largest mean delay of any
+stage and edge. The code-0 row at tt is from the lowest_code deck run once by
+hand with the Sparse solver, because the sign-off run of it passed its time
+limit; lowest_code has no figure at fast (doc/design_notes.rst, section 4.1).
+All values are in ps.
 
 ======= ======= ==== ============ ============= ============ ============= ===========
 Bench   Corner  Code Rise ramp    Rise turn-on  Fall ramp    Fall turn-on  Stage delay
 ======= ======= ==== ============ ============= ============ ============= ===========
-full    tt      31   227          138           171          75            382
-full    slow    31   255          158           203          92            445
+full    tt      31   227          139           171          75            382
+full    slow    31   254          158           202          93            445
 full    slow    31   305          165           217          90            499
         105 C
-full    fast    31   216          122           155          60            347
+full    fast    31   217          121           155          60            347
 lowest  tt      0    1900         835           2430         38            2913
-lowest  slow    0    2095         1325          2519         692           3705
+lowest  slow    0    2094         1329          2518         693           3704
 ======= ======= ==== ============ ============= ============ ============= ===========
 
-The flip is 2 to 31 ps on the rising edge and 45 to 87 ps on the falling edge
-at code 31, and 104 to 276 ps at code 0. The least Vds - Vdsat of the local
-legs at their trip point is 336 mV (full_code, slow, 105 C) and 578 mV
+The flip is 3 to 31 ps on the rising edge and 46 to 87 ps on the falling edge
+at code 31, and 104 to 271 ps at code 0. The least Vds - Vdsat of the local
+legs at their trip point is 337 mV (full_code, slow, 105 C) and 578 mV
 (lowest_code, slow).
 
 4. Split of Each Limit
@@ -134,12 +138,12 @@ of section 3.
   must refill it before the leg delivers its current. The ramp term at code
   31 must therefore carry the channel refill, and the full-code row misses
   400 ps at slow by 45 to 99 ps.
-* The code-0 ramp is 1.9 to 2.5 ns against 3.9 ns at tt. The feed-through of
-  the precharge devices lifts the trigger node away from the trip level by
-  up to 100 mV at each edge (review_trigger_step), and the unit current in
-  weak inversion sits above its design value. The code-0 delay at tt is
-  2.6 to 2.9 ns, so the range from code 0 to code 31 is about 7.6 where
-  equation 1 gives 18.
+* The code-0 ramp is 1.9 to 2.5 ns against 3.9 ns at tt. The feed-through
+  of the precharge devices moves the trigger node away from the trip level
+  (review_trigger_step), which lengthens the ramp, so the unit current or
+  the trigger-node capacitance must differ from the budget; the two are not
+  yet measured apart. The code-0 delay at tt is 2.6 to 2.9 ns, so the range
+  from code 0 to code 31 is about 7.6 where equation 1 gives 18.
 * The turn-on term is not symmetric. The nMOS trip device of the falling half
   turns on in 38 ps at code 0, tt, against 835 ps for the pMOS trip device
   of the rising half, because its driven node is smaller and its gate swings

@@ -39,9 +39,27 @@ The ports of the top level, delay_line in spice/delay_line.spice, are listed in 
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/delay_line.toml` on the schematic netlist (leaf schematics netlisted by xschem, SPICE above, estimated wire loads). No layout exists yet, so no figure is extracted. Rows that are not met stand in signoff/pending with their reasons.
+The figures below come from `signoff run signoff/delay_line.toml` on the schematic netlist (leaf schematics netlisted by xschem, SPICE above, estimated wire loads). No layout exists yet, so no figure is extracted. Rows that are not met stand in signoff/pending with their reasons, and "no figure" marks a run that stopped on a too small time step or passed its 30 minutes. Every row of the specification is listed in the following table.
 
-RESULTS
+| Row                               | Limit         | Result                                                   | Bench, corner                 |
+|-----------------------------------|---------------|----------------------------------------------------------|-------------------------------|
+| Edges at 250 MHz, code 31, tt     | 0             | 0                                                        | full_code, tt                 |
+| Edges at 250 MHz, code 31         | 0             | 0 at tt, slow (-20 and 105 C) and fast                   | full_code, every corner       |
+| Edges at 25 MHz, code 0           | 0             | 0 at slow; no figure at tt and fast                      | lowest_code, every corner     |
+| Stage delay, code 31              | 400 ps or less| 445 ps (-20 C), 499 ps (105 C); 382 ps at tt             | full_code, slow               |
+| Stage delay, code 0               | 4 ns or more  | no figure at fast; 3484 ps at slow                       | lowest_code, fast             |
+| Supply sensitivity, code 3        | 4 % or less   | no figure                                                | supply_sweep, every corner    |
+| Temperature drift, code 3         | 4 % or less   | no figure                                                | temperature_sweep, every corner |
+| Stage sigma, code 3               | 3 % or less   | 1.32 to 2.28 % in 9 of 10 samples; sample 9 stopped      | mismatch, tt                  |
+| Supply noise, 7 MHz on VDD        | 2 % p-p       | no figure                                                | supply_noise, tt              |
+| Power, 250 MHz, code 31           | 1.0 mW or less| 0.877 mW                                                 | full_code, tt                 |
+| Reference headroom                | 0 mV or more  | 20.5 mV                                                  | reference_headroom, slow      |
+| Reference start-up                | 1             | 1 at tt, slow and fast                                   | reference_startup             |
+| Reference phase margin            | 45 deg or more| 67.2, 69.1 and 69.8 deg at tt, slow and fast             | reference_loop                |
+| Model against transistors         | 5 % or less   | model not built                                          | model                         |
+| DAC headroom (own row)            | 0 mV or more  | 26.7 mV at -20 C, -108.3 mV at 105 C                     | dac_headroom, slow            |
+
+At tt on code 3 (line_code3, `make run`) the mean stage delay is 1092 ps, 1196 ps on the rising edge and 985 ps on the falling edge.
 
 ## 4. Use
 
