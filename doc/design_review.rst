@@ -39,8 +39,9 @@ the schematic netlist; section 3 lists what was run and what was not.
      - high
      - Uncascoded legs, 8/1.5 um sink and 12/0.5 um source, sized for 0.3 V
        of saturation voltage at code 31, slow.
-     - full_code and lowest_code print the least leg Vds - Vdsat;
-       mismatch with ten seeds at every corner (section 2).
+     - full_code and lowest_code print the least leg Vds - Vdsat: 337 mV
+       at slow, 105 C, code 31. mismatch with ten seeds at tt: 1.32 to
+       2.28 % in nine samples, the tenth stopped in ngspice.
    * - R3
      - Drain-induced barrier lowering of minimum-length trip devices moves
        the trip level with supply.
@@ -74,8 +75,9 @@ the schematic netlist; section 3 lists what was run and what was not.
      - medium
      - Budget rebuilt from the three terms of equation 1 per code and
        corner (error_budget.rst).
-     - full_code and lowest_code print ramp, turn-on and flip apart at -20
-       and 105 C.
+     - full_code and lowest_code print ramp, turn-on and flip apart
+       (error_budget.rst, section 3); the code-31 ramp is 227 ps at tt
+       against 122 ps from equation 1.
    * - R7
      - Warm-up shorter than bias settling reads code 0 long and mismatch
        high.
@@ -101,7 +103,8 @@ the schematic netlist; section 3 lists what was run and what was not.
      - Every armed trigger node is held by a conducting leg or precharge
        device in both clock states.
      - lowest_code stops the clock 1 us high and 1 us low before its
-       counted window, at every corner.
+       counted window: 0 edge errors at slow; no figure at tt (time limit)
+       or fast (ngspice stopped), open.
 
 2. Second review
 ----------------
@@ -172,6 +175,9 @@ schematic netlists.
    * - mismatch, --samples 0
      - tt
      - once at 80, 100 and 125 MHz
+   * - full_code, lowest_code, mismatch
+     - every corner of their rows
+     - sign-off run
    * - reference_startup, reference_loop
      - tt, slow, fast
      - sign-off run
