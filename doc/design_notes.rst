@@ -43,9 +43,9 @@ that are still open, with the attempts made on each.
     about 2.8 us, so the DAC was still charging when full_code started its
     clock at 3 us and the line lost 160 edges. Fix: each loop has an
     injector with a single threshold (MSU5 pulls vp down, MSU6 pulls vg
-    down), switched by an inverter that senses vn or vo (MSU1 to MSU4), so
-    the core runs within 1 us and VBN and VBP settle within 2 us at slow,
-    -20 C. reference_startup now reads 2 us after the ramp; the earlier
+    down), switched by an inverter that senses vn or vo (MSU1 to MSU4). In
+    a run by hand of the reference and the DAC alone at slow, the core runs
+    within 1 us and VBN and VBP settle within 2 us. reference_startup now reads 2 us after the ramp; the earlier
     design fails it at slow and the present one passes at tt, slow and fast.
 
 2.4 Compensation capacitor
