@@ -2,6 +2,8 @@
 
 This is a current-programmed eight-tap delay line, a hard IP block for the clock and self-timing paths of a processor on IHP SG13G2. It is built from sg13_lv devices at 1.2 V. Each stage is a CMOS-thyristor delay cell with static triggering: a control current ramps a precharged trigger node by one threshold, and the cross-coupled pair then regenerates, so the stage delay is close to C·|Vtp|/I. A 5-bit code sets n + 1 unit currents for a stage delay from 400 ps to 4 ns, and a 2-bit trim sets the temperature slope of the reference.
 
+The project is signed off by `signoff` (see `signoff help`), a tool that it needs beside ngspice, xschem, Tcl with tcltest, Python 3 and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
 ## 1. Block Diagram
 
 The clock is squared by an inverter-chain receiver and passes through eight delay cells. The receiver output and every cell output are buffered by identical edge restorers onto TAP0 to TAP8, so each stage delay is a tap-to-tap interval.
@@ -72,7 +74,6 @@ make test    # netlists, Tcl tests of the measurement code, signoff on each conf
 
 `make review` runs the own review benches once (results in doc/design_review.rst). CI runs `bash .ci/run`, which installs what it uses, calls `make test` and prints signoff/pending.
 
-The project needs `signoff` (see `signoff help`), the sign-off command of this machine, together with ngspice, xschem, Tcl with tcltest, Python 3 and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 ## 5. Files
 
