@@ -11,7 +11,7 @@ Delay Line Design Notes
 Each note below is a failure met while the first cut of the line was built,
 with its cause and its fix. Every figure names its bench and corner. All runs
 are on the schematic netlist (leaf schematics netlisted by xschem, SPICE above
-them, estimated wire loads); no layout exists yet. Section 4 keeps the rows
+them, estimated wire loads); no layout exists yet. Section 5 keeps the rows
 that are still open, with the attempts made on each.
 
 2. Bias and reference
@@ -45,14 +45,15 @@ that are still open, with the attempts made on each.
     injector with a single threshold (MSU5 pulls vp down, MSU6 pulls vg
     down), switched by an inverter that senses vn or vo (MSU1 to MSU4). In
     a run by hand of the reference and the DAC alone at slow, the core runs
-    within 1 us and VBN and VBP settle within 2 us. reference_startup now reads 2 us after the ramp; the earlier
-    design fails it at slow and the present one passes at tt, slow and fast.
+    within 1 us and VBN and VBP settle within 2 us. reference_startup now
+    reads 2 us after the ramp; the earlier design fails it at slow, and the
+    present one passes at tt, slow and fast.
 
 2.4 Compensation capacitor
     Cause: about 3 pF of cap_cmim beside the amplifier would have taken
     roughly eight times the area of a gate-oxide capacitor. Fix: the
     compensation is an nMOS capacitor (MC1, 16/16 um, two fingers) held in
-    inversion. reference_loop prints a phase margin of 66.9, 68.8 and 69.6
+    inversion. reference_loop prints a phase margin of 67.2, 69.1 and 69.8
     degrees at tt, slow and fast.
 
 2.5 Wide single-finger devices
@@ -90,7 +91,7 @@ that are still open, with the attempts made on each.
 4. Simulation
 -------------
 
-4.1 Time step too small at code 0
+4.1 Time step too small
     Cause: the dummy stage that loads Q8 had its trigger nodes tied to the
     rails, so its regenerating nodes floated whenever Q8 was high, and
     lowest_code stopped with a time step too small, reported on CLK, each
@@ -119,18 +120,18 @@ that are still open, with the attempts made on each.
     once with the trouble reported on the reference's vg node. The cause is
     not found; the rows without a figure stand in signoff/pending.
 
+4.2 Loop variables in ngspice sweeps
+    Cause: a control variable named run_index did not expand inside a list
+    index, and "1p08" as a label was read as a number. The sweep benches
+    then ran one supply three times. Fix: the loops use index and labels such
+    as v108.
+
 4.3 Sign-off run time
     The whole sign-off run took 56 minutes on 8 cores, against the 30 of the
     plan. The 250 ps step and the 4 us of stopped clock make each line run
     longer than planned, and the sweeps run their supplies and temperatures
     in sequence in one deck, so supply_sweep at slow and fast and
     temperature_sweep at tt and slow passed the 30-minute limit of a run.
-
-4.2 Loop variables in ngspice sweeps
-    Cause: a control variable named run_index did not expand inside a list
-    index, and "1p08" as a label was read as a number. The sweep benches
-    then ran one supply three times. Fix: the loops use index and labels such
-    as v108.
 
 5. Open rows and attempts
 -------------------------
@@ -173,8 +174,9 @@ that are still open, with the attempts made on each.
     review_trigger_step at tt shows the trigger nodes stepping away from the
     trip level 50 ps after D by 57 to 107 mV (sink) and 60 to 85 mV (source)
     from 1.08 to 1.32 V. The step comes from the gate overlap of the precharge
-    devices MPR1 and MNR2 and grows with the supply, which moves the delay
-    by 12.5 % (sink) and 8.3 % (source) of the trip voltage over the range.
+    devices MPR1 and MNR2 and grows with the supply, by 49 mV (sink) and
+    25 mV (source) over the range, 12.5 % and 8.3 % of the swing to the trip
+    level, so the ramp grows with the supply.
 
 5.5 DAC headroom at 105 C
     dac_headroom at the slow process and 1.08 V prints a least saturation

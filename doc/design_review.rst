@@ -68,7 +68,7 @@ the schematic netlist; section 3 lists what was run and what was not.
        amplifier loop, PTAT loop gain printed apart.
      - reference_startup, read 2 us after each ramp: 16 of 16 runs started
        at tt, slow and fast; the planted fault reference_no_startup prints
-       started = 0 at tt and slow. reference_loop: 66.9, 68.8 and 69.6 degrees at tt, slow, fast;
+       started = 0 at tt and slow. reference_loop: 67.2, 69.1 and 69.8 degrees at tt, slow, fast;
        PTAT loop gain 0.46.
    * - R6
      - The turn-on term grows as I^(-2/3) and was taken as small and fixed.
