@@ -146,13 +146,13 @@ of section 3.
   from code 0 to code 31 is about 7.6 where equation 1 gives 18.
 * The turn-on term is not symmetric. The nMOS trip device of the falling half
   turns on in 38 ps at code 0, tt, against 835 ps for the pMOS trip device
-  of the rising half, because its driven node is smaller and its gate swings
-  further past threshold.
+  of the rising half. The cause is not yet split out.
 * The legs are 8/1.5 um (sink) and 12/0.5 um (source), 12 and 6 um2 of gate
   against 40 and 13 um2 in the budget. Legs of budget area cannot reach 0.3 V
   of saturation voltage at code 31 within the trigger-node headroom at slow
   (doc/design_notes.rst, section 5.1), so the mismatch share of the local
-  leg is larger than 1.1 %.
+  leg is larger than 1.1 %. The mismatch bench at tt gives 1.32 to 2.28 %
+  in nine of ten samples, still under the 3 % row.
 * The supply share of the local legs is larger than 0.7 %. In weak inversion
   at code 3 the legs' drain-induced barrier lowering moves their current by
   about 12 % over 1.08 to 1.32 V.
