@@ -118,7 +118,12 @@ that are still open, with the attempts made on each.
     lowest_code at fast (-20, 27 and 105 C), supply_sweep at tt,
     temperature_sweep at fast, supply_noise at tt and mismatch sample 9,
     once with the trouble reported on the reference's vg node. The cause is
-    not found; the rows without a figure stand in signoff/pending.
+    not found; the rows without a figure stand in signoff/pending. Looser
+    tolerances (reltol = 5e-3, vntol = 50 uV, rshunt = 1e11) are suggested
+    for such stops in the IHP Open PDK issue "SG13G2_IOPad ngspice transient
+    trouble with diode instance" and are not tried yet; the issue
+    "Transient simulation converges on one computer but not on another"
+    reports that such stops can differ from machine to machine.
 
 4.2 Loop variables in ngspice sweeps
     Cause: a control variable named run_index did not expand inside a list
