@@ -115,7 +115,7 @@ that are still open, with the attempts made on each.
     mismatch hold the step to 250 ps; line_code3 keeps 500 ps, with which
     its tt run completes. This is not a fix. Each probe ran one case over a
     short span, and the sign-off run with these settings still stopped in
-    lowest_code at fast (-20, 27 and 105 C), supply_sweep at tt,
+    lowest_code at fast (-20, 27 and 105 C), supply_sweep at every corner,
     temperature_sweep at fast, supply_noise at tt and mismatch sample 9,
     once with the trouble reported on the reference's vg node. The cause is
     not found; the rows without a figure stand in signoff/pending. Looser
@@ -132,11 +132,11 @@ that are still open, with the attempts made on each.
     as v108.
 
 4.3 Sign-off run time
-    The whole sign-off run took 56 minutes on 8 cores, against the 30 of the
-    plan. The 250 ps step and the 4 us of stopped clock make each line run
+    The whole sign-off run took 47 to 56 minutes on 8 cores, against the 30
+    of the plan. The 250 ps step and the 4 us of stopped clock make each line run
     longer than planned, and the sweeps run their supplies and temperatures
-    in sequence in one deck, so supply_sweep at slow and fast and
-    temperature_sweep at tt and slow passed the 30-minute limit of a run.
+    in sequence in one deck, so temperature_sweep at tt and slow passed the
+    30-minute limit of a run.
 
 5. Open rows and attempts
 -------------------------
@@ -163,8 +163,8 @@ that are still open, with the attempts made on each.
     The first cut spans a ratio of about 7.6 from code 0 to code 31 at tt
     where equation 1 with K near 3.9 ns predicts about 18. At code 0 the ramp
     is 1.9 ns (rising) and 2.4 ns (falling) against 3.9 ns in the budget
-    (lowest_code deck at tt, run by hand with the Sparse solver), and at code
-    31 it is 227 ps against 122 ps (full_code, tt). At code 31 each leg must
+    (lowest_code, tt), and at code 31 it is 227 ps against 122 ps (full_code,
+    tt). At code 31 each leg must
     refill its channel before it delivers its current. At code 0 the unit
     current or the trigger-node capacitance must differ from the budget, and
     the two are not yet measured apart. The full-code and code-0 rows are

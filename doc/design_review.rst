@@ -103,8 +103,8 @@ the schematic netlist; section 3 lists what was run and what was not.
      - Every armed trigger node is held by a conducting leg or precharge
        device in both clock states.
      - lowest_code stops the clock 1 us high and 1 us low before its
-       counted window: 0 edge errors at slow; no figure at tt (time limit)
-       or fast (ngspice stopped), open.
+       counted window: 0 edge errors at tt and slow; no figure at fast
+       (ngspice stopped), open.
 
 2. Second review
 ----------------

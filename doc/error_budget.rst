@@ -60,10 +60,8 @@ sign-off run. The ramp runs from the input crossing half the supply to the
 trigger node reaching the trip level, the turn-on from there to the driven
 node crossing half the supply, and the flip from there to the output
 crossing half the supply. The stage delay is the largest mean delay of any
-stage and edge. The code-0 row at tt is from the lowest_code deck run once by
-hand with the Sparse solver, because the sign-off run of it passed its time
-limit; lowest_code has no figure at fast (doc/design_notes.rst, section 4.1).
-All values are in ps.
+stage and edge. lowest_code has no figure at fast (doc/design_notes.rst,
+section 4.1). All values are in ps.
 
 ======= ======= ==== ============ ============= ============ ============= ===========
 Bench   Corner  Code Rise ramp    Rise turn-on  Fall ramp    Fall turn-on  Stage delay
@@ -73,7 +71,7 @@ full    slow    31   254          158           202          93            445
 full    slow    31   305          165           217          90            499
         105 C
 full    fast    31   217          121           155          60            347
-lowest  tt      0    1900         835           2430         38            2913
+lowest  tt      0    1901         843           2428         39            2912
 lowest  slow    0    2094         1329          2518         693           3704
 ======= ======= ==== ============ ============= ============ ============= ===========
 
@@ -138,14 +136,14 @@ of section 3.
   must refill it before the leg delivers its current. The ramp term at code
   31 must therefore carry the channel refill, and the full-code row misses
   400 ps at slow by 45 to 99 ps.
-* The code-0 ramp is 1.9 to 2.5 ns against 3.9 ns at tt. The feed-through
+* The code-0 ramp is 1.9 to 2.4 ns against 3.9 ns at tt. The feed-through
   of the precharge devices moves the trigger node away from the trip level
   (review_trigger_step), which lengthens the ramp, so the unit current or
   the trigger-node capacitance must differ from the budget; the two are not
   yet measured apart. The code-0 delay at tt is 2.6 to 2.9 ns, so the range
   from code 0 to code 31 is about 7.6 where equation 1 gives 18.
 * The turn-on term is not symmetric. The nMOS trip device of the falling half
-  turns on in 38 ps at code 0, tt, against 835 ps for the pMOS trip device
+  turns on in 39 ps at code 0, tt, against 843 ps for the pMOS trip device
   of the rising half. The cause is not yet split out.
 * The legs are 8/1.5 um (sink) and 12/0.5 um (source), 12 and 6 um2 of gate
   against 40 and 13 um2 in the budget. Legs of budget area cannot reach 0.3 V

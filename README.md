@@ -47,9 +47,9 @@ The figures below come from `signoff run signoff/delay_line.toml` on the schemat
 |-----------------------------------|---------------|----------------------------------------------------------|-------------------------------|
 | Edges at 250 MHz, code 31, tt     | 0             | 0                                                        | full_code, tt                 |
 | Edges at 250 MHz, code 31         | 0             | 0 at tt, slow (-20 and 105 C) and fast                   | full_code, every corner       |
-| Edges at 25 MHz, code 0           | 0             | 0 at slow; no figure at tt and fast                      | lowest_code, every corner     |
+| Edges at 25 MHz, code 0           | 0             | 0 at tt and slow; no figure at fast                      | lowest_code, every corner     |
 | Stage delay, code 31              | 400 ps or less| 445 ps (-20 C), 499 ps (105 C); 382 ps at tt             | full_code, slow               |
-| Stage delay, code 0               | 4 ns or more  | no figure at fast; 3484 ps at slow                       | lowest_code, fast             |
+| Stage delay, code 0               | 4 ns or more  | no figure at fast; 2591 ps at tt, 3484 ps at slow        | lowest_code, fast             |
 | Supply sensitivity, code 3        | 4 % or less   | no figure                                                | supply_sweep, every corner    |
 | Temperature drift, code 3         | 4 % or less   | no figure                                                | temperature_sweep, every corner |
 | Stage sigma, code 3               | 3 % or less   | 1.32 to 2.28 % in 9 of 10 samples; sample 9 stopped      | mismatch, tt                  |
