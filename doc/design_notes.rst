@@ -160,7 +160,7 @@ that are still open, with the attempts made on each.
     example a code-switched pair of legs per stage.
 
 5.2 Delay range
-    The first cut spans a ratio of about 7.6 from code 0 to code 31 at tt
+    The first cut spans a ratio of about 8 from code 0 to code 31 at tt
     where equation 1 with K near 3.9 ns predicts about 18. At code 0 the ramp
     is 1.9 ns (rising) and 2.4 ns (falling) against 3.9 ns in the budget
     (lowest_code, tt), and at code 31 it is 227 ps against 122 ps (full_code,

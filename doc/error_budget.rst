@@ -141,7 +141,7 @@ of section 3.
   (review_trigger_step), which lengthens the ramp, so the unit current or
   the trigger-node capacitance must differ from the budget; the two are not
   yet measured apart. The code-0 delay at tt is 2.6 to 2.9 ns, so the range
-  from code 0 to code 31 is about 7.6 where equation 1 gives 18.
+  from code 0 to code 31 is about 8 where equation 1 gives 18.
 * The turn-on term is not symmetric. The nMOS trip device of the falling half
   turns on in 39 ps at code 0, tt, against 843 ps for the pMOS trip device
   of the rising half. The cause is not yet split out.
