@@ -120,8 +120,8 @@ that are still open, with the attempts made on each.
     once with the trouble reported on the reference's vg node. The cause is
     not found; the rows without a figure stand in signoff/pending. Looser
     tolerances (reltol = 5e-3, vntol = 50 uV, rshunt = 1e11) are suggested
-    for such stops in the IHP Open PDK issue "SG13G2_IOPad ngspice transient
-    trouble with diode instance" and are not tried yet; the issue
+    for such stops in the IHP Open PDK thread "SG13G2_IOPad ngspice
+    transient trouble with diode instance" and are not tried yet; the thread
     "Transient simulation converges on one computer but not on another"
     reports that such stops can differ from machine to machine.
 
