@@ -41,7 +41,7 @@ Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
 .save @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vds] @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vdss]
 .save @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vds] @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vdss]
 
-.tran 500p {settle + (cycles + 2)*period}
+.tran 500p {settle + (cycles + 2)*period} 0 100p
 
 .control
 run

@@ -37,7 +37,7 @@ Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
 .save v(CLK) v(TAP0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5) v(TAP6) v(TAP7) v(TAP8)
 .save v(VDD) v(xline.vbn) v(xline.vbp)
 
-.tran 500p {settle + (cycles + 2)*period}
+.tran 500p {settle + (cycles + 2)*period} 0 100p
 
 .control
 run

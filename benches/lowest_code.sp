@@ -44,10 +44,7 @@ Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
 .save @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vds] @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vdss]
 .save @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vds] @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vdss]
 
-* At code 0 gear integration grows its step to 1 ns on the slow ramps, where
-* a stage flip may stop the run on a too small time step, so the step is
-* held to 250 ps.
-.tran 1n {settle + 2u + (cycles + 2)*period} 0 250p
+.tran 1n {settle + 2u + (cycles + 2)*period} 0 100p
 
 .control
 run

@@ -35,7 +35,7 @@ Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
 
 .save v(CLK) v(VDD) v(xline.q3) v(xline.xarray.sink4) v(xline.xarray.source4)
 
-.tran 500p {settle + (cycles + 1)*period}
+.tran 500p {settle + (cycles + 1)*period} 0 100p
 
 .control
 set values = ( 1.08 1.20 1.32 )
