@@ -3,16 +3,21 @@
 # line_post.tcl -- edge and delay figures of the whole line
 # ============================================================================
 
-set kinds {full_code lowest_code line_code3 mismatch supply_sweep temperature_sweep supply_noise}
+set kinds {full_code lowest_code line_code3 mismatch supply_sweep temperature_sweep supply_noise step_control}
 
+# run label, the window key that holds its condition, and the set value
 set sweeps {
-    supply_sweep      {vdd_1p08 vdd_1p20 vdd_1p32}
-    temperature_sweep {temp_m20 temp_0 temp_27 temp_60 temp_105}
+    supply_sweep      {vdd_1p08 {vdd 1.08} vdd_1p20 {vdd 1.20} vdd_1p32 {vdd 1.32}}
+    temperature_sweep {temp_m20 {temp -20} temp_0 {temp 0} temp_27 {temp 27} temp_60 {temp 60} temp_105 {temp 105}}
+    step_control      {step_100p {} step_50p {}}
 }
+
+# how far a run's own reading may lie from its set value
+set conditionTolerance {vdd 0.005 temp 0.05}
 
 set signals    {clk tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8}
 set windowKeys {vdd start stop vbn_drift_pct vbp_drift_pct}
-set optionalKeys {count_start}
+set optionalKeys {count_start temp}
 set driftLimit 0.1
 
 # ----------------------------------------------------------------------------
@@ -329,7 +334,8 @@ proc match_edges {edges recordEnd start stop label} {
 # Runs
 # ----------------------------------------------------------------------------
 
-proc read_run {folder label} {
+proc read_run {folder label {condition {}}} {
+    global conditionTolerance
     if {$label eq ""} {
         set windowPath [file join $folder window.txt]
         set tapsPath [file join $folder taps.txt]
@@ -339,11 +345,24 @@ proc read_run {folder label} {
         set tapsPath [file join $folder taps_$label.txt]
     }
     set window [read_window $windowPath]
+
+    # The simulator's own reading of the swept value must be the set one.
+    set setting {}
+    if {[llength $condition] == 2} {
+        lassign $condition key wanted
+        if {![dict exists $window $key]} {
+            fail "$windowPath has no $key, so the run's condition is unknown"
+        }
+        set setting [dict get $window $key]
+        if {abs($setting - $wanted) > [dict get $conditionTolerance $key]} {
+            fail "run $label ran at $key = $setting, not $wanted"
+        }
+    }
     lassign [read_edges $tapsPath [dict get $window vdd]] edges recordEnd
     lassign [match_edges $edges $recordEnd [dict get $window count_start] [dict get $window stop] $label] errors
     lassign [match_edges $edges $recordEnd [dict get $window start] [dict get $window stop] $label] - chains
     set drift [expr {max(abs([dict get $window vbn_drift_pct]), abs([dict get $window vbp_drift_pct]))}]
-    dict create label $label errors $errors drift $drift chains $chains
+    dict create label $label errors $errors drift $drift chains $chains setting $setting
 }
 
 proc edge_name {polarity} {
@@ -406,10 +425,31 @@ proc line_delays {run polarity} {
 }
 
 proc print_run_table {runs} {
-    puts [format "%-12s %10s %10s" run rise_ps fall_ps]
+    puts [format "%-12s %10s %10s %10s" run setting rise_ps fall_ps]
     foreach run $runs {
-        puts [format "%-12s %10.1f %10.1f" [dict get $run label] \
+        puts [format "%-12s %10.3f %10.1f %10.1f" [dict get $run label] [dict get $run setting] \
             [expr {[mean_stage_delay $run 1] * 1e12}] [expr {[mean_stage_delay $run 0] * 1e12}]]
+    }
+}
+
+# Two runs of a sweep with the same delays on both edges did not change
+# their condition, whatever their labels say.
+proc distinct_runs {runs} {
+    set count [llength $runs]
+    for {set first 0} {$first < $count} {incr first} {
+        for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
+            set same 1
+            foreach polarity {1 0} {
+                set one [mean_stage_delay [lindex $runs $first] $polarity]
+                set other [mean_stage_delay [lindex $runs $second] $polarity]
+                if {abs($one - $other) > 1e-15} {
+                    set same 0
+                }
+            }
+            if {$same} {
+                fail "runs [dict get [lindex $runs $first] label] and [dict get [lindex $runs $second] label] give identical delays, so the sweep did not change its condition"
+            }
+        }
     }
 }
 
@@ -468,6 +508,7 @@ proc report_mismatch {runs} {
 
 proc report_supply_sweep {runs} {
     print_run_table $runs
+    distinct_runs $runs
     foreach polarity {1 0} name {rise fall} {
         set delays {}
         foreach run $runs {
@@ -485,6 +526,7 @@ proc report_supply_sweep {runs} {
 
 proc report_temperature_sweep {runs} {
     print_run_table $runs
+    distinct_runs $runs
     foreach polarity {1 0} name {rise fall} {
         foreach run $runs {
             if {[dict get $run label] eq "temp_27"} {
@@ -520,6 +562,24 @@ proc report_supply_noise {runs} {
     figure_ps line_delay_fall_ps $average(fall)
 }
 
+# Largest difference of any stage and edge between the usual run and the
+# tight one, in percent of the tight run.
+proc report_step_control {runs} {
+    lassign $runs usual tight
+    set worst 0.0
+    foreach polarity {1 0} name {rise fall} {
+        set difference 0.0
+        foreach one [stage_means $usual $polarity] other [stage_means $tight $polarity] {
+            set difference [expr {max($difference, 100.0 * abs($one - $other) / $other)}]
+        }
+        figure_pct control_error_${name}_pct $difference
+        set worst [expr {max($worst, $difference)}]
+    }
+    figure_pct control_error_pct $worst
+    figure_ps stage_delay_usual_ps [mean_stage_delay $usual 1]
+    figure_ps stage_delay_tight_ps [mean_stage_delay $tight 1]
+}
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -539,8 +599,8 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 # read every run
 set runs {}
 if {[dict exists $sweeps $kind]} {
-    foreach label [dict get $sweeps $kind] {
-        lappend runs [read_run $folder $label]
+    foreach {label condition} [dict get $sweeps $kind] {
+        lappend runs [read_run $folder $label $condition]
     }
 } else {
     lappend runs [read_run $folder ""]

@@ -79,37 +79,51 @@ let vbp_ripple_mv = 1000 * vbp_swing
 print vbn_ripple_mv vbp_ripple_mv
 
 * stage 4, rising half: ramp, turn-on and flip
-let trip = supply - 0.4
+* The ramp ends when the driven node XA leaves its rail by a tenth of the
+* supply, so the trip device conducts; the turn-on ends at its switching
+* point, half the supply, and the flip at the output's.
+let lift = 0.1 * supply
+let drop = 0.9 * supply
 meas tran rise_d when v(xline.q3)=$&half rise=1 td=$&run_rise
-meas tran rise_trip when v(xline.xarray.sink4)=$&trip fall=1 td=$&run_rise
-meas tran rise_xa when v(xline.xarray.xcell4.xa)=$&half rise=1 td=$&run_rise
-meas tran rise_q when v(xline.q4)=$&half rise=1 td=$&run_rise
-let ramp_rise_ps = 1e12 * (rise_trip - rise_d)
-let turn_on_rise_ps = 1e12 * (rise_xa - rise_trip)
+meas tran rise_lift when v(xline.xarray.xcell4.xa)=$&lift rise=1 td=$&rise_d
+meas tran rise_xa when v(xline.xarray.xcell4.xa)=$&half rise=1 td=$&rise_d
+meas tran rise_q when v(xline.q4)=$&half rise=1 td=$&rise_d
+let ramp_rise_ps = 1e12 * (rise_lift - rise_d)
+let turn_on_rise_ps = 1e12 * (rise_xa - rise_lift)
 let flip_rise_ps = 1e12 * (rise_q - rise_xa)
 print ramp_rise_ps turn_on_rise_ps flip_rise_ps
 
-* stage 4, falling half
+* stage 4, falling half, on YB
 meas tran fall_d when v(xline.q3)=$&half fall=1 td=$&run_rise
-meas tran fall_trip when v(xline.xarray.source4)=0.4 rise=1 td=$&run_rise
-meas tran fall_yb when v(xline.xarray.xcell4.yb)=$&half fall=1 td=$&run_rise
-meas tran fall_q when v(xline.q4)=$&half fall=1 td=$&run_rise
-let ramp_fall_ps = 1e12 * (fall_trip - fall_d)
-let turn_on_fall_ps = 1e12 * (fall_yb - fall_trip)
+meas tran fall_lift when v(xline.xarray.xcell4.yb)=$&drop fall=1 td=$&fall_d
+meas tran fall_yb when v(xline.xarray.xcell4.yb)=$&half fall=1 td=$&fall_d
+meas tran fall_q when v(xline.q4)=$&half fall=1 td=$&fall_d
+let ramp_fall_ps = 1e12 * (fall_lift - fall_d)
+let turn_on_fall_ps = 1e12 * (fall_yb - fall_lift)
 let flip_fall_ps = 1e12 * (fall_q - fall_yb)
 print ramp_fall_ps turn_on_fall_ps flip_fall_ps
 
-* least leg Vds - Vdsat, at the trip point of stage 4
-meas tran sink_vds find @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vds] at=$&rise_trip
-meas tran sink_vdss find @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vdss] at=$&rise_trip
-meas tran source_vds find @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vds] at=$&fall_trip
-meas tran source_vdss find @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vdss] at=$&fall_trip
+* trigger nodes at the switching point and beyond the rails
+meas tran sink_switch find v(xline.xarray.sink4) at=$&rise_xa
+meas tran source_switch find v(xline.xarray.source4) at=$&fall_yb
+let sink_swing_mv = 1000 * (supply - sink_switch)
+let source_swing_mv = 1000 * source_switch
+print sink_swing_mv source_swing_mv
+meas tran sink_peak max v(xline.xarray.sink4) from=$&start to=$&stop
+meas tran source_floor min v(xline.xarray.source4) from=$&start to=$&stop
+let sink_overshoot_mv = 1000 * (sink_peak - supply)
+let source_overshoot_mv = -1000 * source_floor
+let trigger_overshoot_mv = (sink_overshoot_mv + source_overshoot_mv + abs(sink_overshoot_mv - source_overshoot_mv)) / 2
+print sink_overshoot_mv source_overshoot_mv trigger_overshoot_mv
+
+* least leg Vds - Vdsat of stage 4, at the driven nodes' switching point
+meas tran sink_vds find @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vds] at=$&rise_xa
+meas tran sink_vdss find @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vdss] at=$&rise_xa
+meas tran source_vds find @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vds] at=$&fall_yb
+meas tran source_vdss find @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vdss] at=$&fall_yb
 let sink_margin = abs(sink_vds) - abs(sink_vdss)
 let source_margin = abs(source_vds) - abs(source_vdss)
-let leg_margin_mv = 1000 * sink_margin
-if source_margin < sink_margin
-  let leg_margin_mv = 1000 * source_margin
-end
+let leg_margin_mv = 500 * (sink_margin + source_margin - abs(sink_margin - source_margin))
 print leg_margin_mv
 
 * inputs of the post

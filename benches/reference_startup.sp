@@ -12,10 +12,6 @@ vdd_mid  VDD_MID  0 pwl 0 0 1u {vdd}
 vdd_slow VDD_SLOW 0 pwl 0 0 1m {vdd}
 vdd_dip  VDD_DIP  0 pwl 0 0 10n {vdd} 100u {vdd} 100.01u 0.4 120u 0.4 120.01u {vdd}
 
-* The corner is told apart by its supply (slow 1.08 V, typical 1.20 V,
-* fast 1.32 V) to pick its nominal currents.
-.csparam supply = {vdd}
-
 * A time point at each read time, from the corners of an idle source
 vread read 0 pwl 0 0 2u 0 3u 0 122.01u 0 1.002m 0
 rread read 0 1k
@@ -165,32 +161,24 @@ set num_threads=1
 tran 2u 1.01m
 
 * ----------------------------------------------------------------------------
-* Design windows
+* Agreement and design windows
 * ----------------------------------------------------------------------------
 
-* Nominal core (Vsg over rppd), PTAT (MB1) and IREF currents at each corner.
-* IREF is held to its code-2 value, and the four codes lie within 20 % of it.
-* Every current must lie within 30 % of its nominal, and within 1 % of the
-* value that follows the 10 ns ramp, 2 us after its supply has settled.
-* The line's own benches start their clock 3 to 4 us after a supply ramp,
-* and the DAC needs about 1 us of that to charge its decoupling.
-if supply < 1.14
-  let core_nominal = 8.9e-6
-  let ptat_nominal = 1.4e-6
-  let iref_nominal = 9.7e-6
-else
-  if supply < 1.26
-    let core_nominal = 9.0e-6
-    let ptat_nominal = 2.1e-6
-    let iref_nominal = 10.2e-6
-  else
-    let core_nominal = 8.4e-6
-    let ptat_nominal = 3.3e-6
-    let iref_nominal = 10.4e-6
-  end
-end
-let window = 0.3
+* Every run is compared with the run of the same TRIM code after the 10 ns
+* ramp, read 2 us after its supply has settled: the core current and the
+* ratios PTAT to core and IREF to core must agree within 1 %. The line's own
+* benches start their clock soon after the ramp, so the reference must have
+* settled by then. The 10 ns run must itself be started: the core is set by
+* Vsg over rppd (about 9 uA at every corner, leakage is nA), the PTAT branch
+* carries 0.16 to 0.39 of it from -20 to 105 C and IREF 1.1 to 1.3 of it. The
+* windows hold at every corner, so no corner is told apart by its supply.
 let spread = 0.01
+let core_low = 5e-6
+let core_high = 15e-6
+let ptat_ratio_low = 0.08
+let ptat_ratio_high = 0.6
+let iref_ratio_low = 0.8
+let iref_ratio_high = 1.6
 
 * read times of the fast, mid, slow and dip supplies
 let read_time = vector(4)
@@ -216,22 +204,32 @@ end
 let passing_runs = 0
 foreach code 0 1 2 3
   let core_first = @n.xfast{$code}.xmn1.nsg13_lv_nmos[ids][sample[0]]
-  let ptat_first = @n.xfast{$code}.xmb1.nsg13_lv_nmos[ids][sample[0]]
-  let iref_first = i(vsense_fast{$code})[sample[0]]
+  let ptat_first = @n.xfast{$code}.xmb1.nsg13_lv_nmos[ids][sample[0]] / core_first
+  let iref_first = i(vsense_fast{$code})[sample[0]] / core_first
+  let started_first = 1
+  if core_first < core_low | core_first > core_high
+    let started_first = 0
+  end
+  if ptat_first < ptat_ratio_low | ptat_first > ptat_ratio_high
+    let started_first = 0
+  end
+  if iref_first < iref_ratio_low | iref_first > iref_ratio_high
+    let started_first = 0
+  end
   let event_index = 0
   foreach event fast mid slow dip
     let read = sample[event_index]
     let core = @n.x{$event}{$code}.xmn1.nsg13_lv_nmos[ids][read]
-    let ptat = @n.x{$event}{$code}.xmb1.nsg13_lv_nmos[ids][read]
-    let iref = i(vsense_{$event}{$code})[read]
-    let pass = 1
-    if abs(core - core_first) > spread * abs(core_first) | abs(core - core_nominal) > window * core_nominal
+    let ptat = @n.x{$event}{$code}.xmb1.nsg13_lv_nmos[ids][read] / core
+    let iref = i(vsense_{$event}{$code})[read] / core
+    let pass = started_first
+    if abs(core - core_first) > spread * abs(core_first)
       let pass = 0
     end
-    if abs(ptat - ptat_first) > spread * abs(ptat_first) | abs(ptat - ptat_nominal) > window * ptat_nominal
+    if abs(ptat - ptat_first) > spread * abs(ptat_first)
       let pass = 0
     end
-    if abs(iref - iref_first) > spread * abs(iref_first) | abs(iref - iref_nominal) > window * iref_nominal
+    if abs(iref - iref_first) > spread * abs(iref_first)
       let pass = 0
     end
     let passing_runs = passing_runs + pass
@@ -255,6 +253,10 @@ echo read_us = $&read_us
 echo core_ua = $&core_ua
 echo ptat_ua = $&ptat_ua
 echo iref_ua = $&iref_ua
+let ptat_ratio = ptat_ua / core_ua
+let iref_ratio = iref_ua / core_ua
+echo ptat_ratio = $&ptat_ratio
+echo iref_ratio = $&iref_ratio
 echo passing_runs = $&passing_runs
 echo started = $&started
 .endc

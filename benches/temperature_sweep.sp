@@ -35,7 +35,11 @@ Xload7 out7 TAP7 VDDLOAD VSS sg13g2_inv_1
 Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
 
 .save v(CLK) v(TAP0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5) v(TAP6) v(TAP7) v(TAP8)
-.save v(VDD) v(xline.vbn) v(xline.vbp)
+.save v(VDD) v(xline.vbn) v(xline.vbp) v(temperature)
+
+* simulator temperature, read back from each run
+Btemperature temperature 0 V=temper
+Rtemperature temperature 0 1meg
 
 .tran 500p {settle + (cycles + 2)*period} 0 100p
 
@@ -47,8 +51,9 @@ foreach index 1 2 3 4 5
   set value = $values[$index]
   set taps_file = $taps_files[$index]
   set window_file = $window_files[$index]
-  option temp=$value
+  * reset restores the deck's temperature, so the sweep value is set after it
   reset
+  option temp=$value
   run
 
   * counting window, the last ten of the cycles
@@ -57,6 +62,8 @@ foreach index 1 2 3 4 5
   let next_edge = first_edge + 1
   let before_last_edge = last_edge - 1
   meas tran supply avg v(VDD) from=100n to=200n
+  meas tran run_temperature avg v(temperature) from=100n to=200n
+  echo run_temperature_$index = $&run_temperature
   let half = supply / 2
   meas tran start when v(CLK)=$&half rise=$&first_edge
   meas tran next when v(CLK)=$&half rise=$&next_edge
@@ -81,6 +88,7 @@ foreach index 1 2 3 4 5
   set wr_vecnames
   wrdata $taps_file v(CLK) v(TAP0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5) v(TAP6) v(TAP7) v(TAP8)
   echo "vdd $&supply" > $window_file
+  echo "temp $&run_temperature" >> $window_file
   echo "start $&start" >> $window_file
   echo "stop $&stop" >> $window_file
   echo "vbn_drift_pct $&vbn_drift" >> $window_file

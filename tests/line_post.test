@@ -410,7 +410,8 @@ namespace eval ::line_post_test {
                     dict set edges tap$tap {}
                 }
             }
-            run_files $folder $label $edges
+            set temperature [dict get {temp_m20 -20 temp_0 0 temp_27 27 temp_60 60 temp_105 105} $label]
+            run_files $folder $label $edges [list temp $temperature]
         }
         lassign [post $folder temperature_sweep] code output
         list $code [value $output edge_errors] [figure_names $output]
@@ -447,6 +448,9 @@ namespace eval ::line_post_test {
             set fallStages [list [expr {$fallDelay - 30}] {*}[lrepeat 6 $fallDelay] [expr {$fallDelay + 30}]]
             lassign [timing $kind] period windowArgs
             lappend windowArgs vdd $vdd
+            if {$kind eq "temperature_sweep"} {
+                lappend windowArgs temp [dict get {temp_m20 -20 temp_0 0 temp_27 27 temp_60 60 temp_105 105} $label]
+            }
             if {[dict exists $windows $label]} {
                 lappend windowArgs {*}[dict get $windows $label]
             }
@@ -461,7 +465,7 @@ namespace eval ::line_post_test {
     test line_post-4.1 {supply sweep, rising edge worse, nominal neither largest nor smallest} -body {
         lassign [sweep supply_sweep $supplyLabels {1.08 1.20 1.32} {1020 1000 1010} {1100 1105 1108}] code output
         list $code [near $output {edge_errors 0 delay_change_pct 2.000 delay_change_rise_pct 2.000
-            delay_change_fall_pct 0.723982} 0.0015] [regexp -line {^vdd_1p08\s+1020\.0\s+1100\.0$} $output]
+            delay_change_fall_pct 0.723982} 0.0015] [regexp -line {^vdd_1p08\s+1\.080\s+1020\.0\s+1100\.0$} $output]
     } -result {0 ok 1}
 
     test line_post-4.2 {supply sweep, falling edge worse} -body {
@@ -477,9 +481,79 @@ namespace eval ::line_post_test {
 
     test line_post-4.4 {temperature sweep, falling edge worse at 105 C} -body {
         lassign [sweep temperature_sweep $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
-            {1000 1000 1000 1005 1010} {1089 1100 1100 1111 1155}] code output
+            {1000 1002 1000 1005 1010} {1089 1100 1100 1111 1155}] code output
         list $code [near $output {drift_pct 5.000 drift_rise_pct 1.000 drift_fall_pct 5.000} 0.0015]
     } -result {0 ok}
+
+    test line_post-4.5 {temperature sweep whose runs give identical delays fails} -body {
+        lassign [sweep temperature_sweep $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
+            {1199.7 1199.7 1199.7 1199.7 1199.7} {985 985 985 985 985}] code output
+        list $code [regexp {temp_m20 and temp_0 give identical delays} $output] [figure_names $output]
+    } -result {1 1 {edge_errors bias_drift_pct}}
+
+    test line_post-4.6 {two equal runs among five fail, rising and falling equal alone do not} -body {
+        lassign [sweep temperature_sweep $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
+            {960 1000 1000 1010 1020} {1100 1110 1100 1100 1122}] code output
+        set unequal [list $code [value $output drift_pct]]
+        lassign [sweep temperature_sweep $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
+            {960 990 1000 1010 990} {1100 1090 1100 1111 1090}] code output
+        list {*}$unequal $code [regexp {temp_0 and temp_105 give identical delays} $output]
+    } -result {0 4.000 1 1}
+
+    test line_post-4.7 {temperature sweep run at the deck's temperature fails} -body {
+        lassign [sweep temperature_sweep $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
+            {960 990 1000 1010 1020} {1100 1100 1100 1111 1122} \
+            {temp_m20 {temp 27} temp_0 {temp 27} temp_60 {temp 27} temp_105 {temp 27}}] code output
+        list $code [regexp {run temp_m20 ran at temp = 27, not -20} $output]
+    } -result {1 1}
+
+    test line_post-4.8 {temperature window without its temperature fails} -body {
+        set folder [folder]
+        set delays [ps {1000 1000 1000 1000 1000 1000 1000 1000}]
+        foreach label $temperatureLabels {
+            run_files $folder $label [line 10e-9 10 $delays $delays] {start 20.5e-9 stop 78e-9}
+        }
+        lassign [post $folder temperature_sweep] code output
+        list $code [regexp {window_temp_m20.txt has no temp} $output]
+    } -result {1 1}
+
+    test line_post-4.9 {supply sweep run at the wrong supply and with identical runs fails} -body {
+        lassign [sweep supply_sweep $supplyLabels {1.20 1.20 1.32} {1020 1000 1010} {1100 1105 1108}] code output
+        set wrongSupply [list $code [regexp {run vdd_1p08 ran at vdd = 1.20, not 1.08} $output]]
+        lassign [sweep supply_sweep $supplyLabels {1.08 1.20 1.32} {1000 1000 1010} {1100 1100 1108}] code output
+        list {*}$wrongSupply $code [regexp {vdd_1p08 and vdd_1p20 give identical delays} $output]
+    } -result {1 1 1 1}
+
+    proc step_case {usual tight} {
+        set folder [folder]
+        foreach label {step_100p step_50p} delays [list $usual $tight] {
+            lassign $delays rise fall
+            lassign [timing step_control] period windowArgs
+            run_files $folder $label [line $period 10 [ps $rise] [ps $fall] [outside]] $windowArgs
+        }
+        post $folder step_control
+    }
+
+    test line_post-4.10 {step control, one rising stage 0.2 % apart} -body {
+        lassign [step_case {{1002 1000 1000 1000 1000 1000 1000 1000} {900 900 900 900 900 900 900 900}} \
+            {{1000 1000 1000 1000 1000 1000 1000 1000} {900 900 900 900 900 900 900 900.9}}] code output
+        list $code [near $output {control_error_pct 0.2 control_error_rise_pct 0.2 control_error_fall_pct 0.1} 0.0015]
+    } -result {0 ok}
+
+    test line_post-4.11 {step control, falling stage worse and the usual run shorter} -body {
+        lassign [step_case {{1000 1000 1000 1000 1000 1000 1000 1000} {900 900 900 891 900 900 900 900}} \
+            {{1000 1000 1000 1000 1000 1000 1000 1001} {900 900 900 900 900 900 900 900}}] code output
+        list $code [near $output {control_error_pct 1.0 control_error_rise_pct 0.0999 control_error_fall_pct 1.0} 0.0015]
+    } -result {0 ok}
+
+    test line_post-4.12 {step control without its tight run fails} -body {
+        set folder [folder]
+        lassign [timing step_control] period windowArgs
+        set delays [ps {1000 1000 1000 1000 1000 1000 1000 1000}]
+        run_files $folder step_100p [line $period 10 $delays $delays [outside]] $windowArgs
+        lassign [post $folder step_control] code output
+        list $code [regexp {window_step_50p.txt is missing} $output]
+    } -result {1 1}
 
     # ------------------------------------------------------------------------
     # Supply noise
