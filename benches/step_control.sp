@@ -76,12 +76,12 @@ foreach index 1 2
   let vbp_drift = 100 * (vbp_last - vbp_first) / vbp_first
 
   * inputs of the post
-  wrdata taps_$label.txt v(CLK) v(TAP0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5) v(TAP6) v(TAP7) v(TAP8)
-  echo "vdd $&supply" > window_$label.txt
-  echo "start $&start" >> window_$label.txt
-  echo "stop $&stop" >> window_$label.txt
-  echo "vbn_drift_pct $&vbn_drift" >> window_$label.txt
-  echo "vbp_drift_pct $&vbp_drift" >> window_$label.txt
+  wrdata taps_{$label}.txt v(CLK) v(TAP0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5) v(TAP6) v(TAP7) v(TAP8)
+  echo "vdd $&supply" > window_{$label}.txt
+  echo "start $&start" >> window_{$label}.txt
+  echo "stop $&stop" >> window_{$label}.txt
+  echo "vbn_drift_pct $&vbn_drift" >> window_{$label}.txt
+  echo "vbp_drift_pct $&vbp_drift" >> window_{$label}.txt
 end
 .endc
 .end
