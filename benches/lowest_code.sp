@@ -22,8 +22,14 @@ Vstop clock_stop VSS pwl(0 0 {settle} 0 {settle + 50p} {vdd} {settle + 1u} {vdd}
 Vclock clock_source clock_stop pulse(0 {vdd} {settle + 2u} 50p 50p {period/2 - 50p} {period})
 Rsource clock_source CLK 50
 
-* line, code 0, slope code 2
-Xline CLK VSS VSS VSS VSS VSS VSS VDD
+* slope code, static levels; 2 unless a review run sets another
+.param trim0=0 trim1=1
+Vtrim0 TRIM0 VSS {trim0 * vdd}
+Vtrim1 TRIM1 VSS {trim1 * vdd}
+
+* line, code 0
+Xline CLK VSS VSS VSS VSS VSS
++ TRIM0 TRIM1
 + TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 VDD VSS delay_line
 
 * tap loads

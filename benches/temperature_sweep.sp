@@ -19,8 +19,14 @@ Vss VSS 0 0
 Vclock clock_source VSS pulse(0 {vdd} {settle} 50p 50p {period/2 - 50p} {period})
 Rsource clock_source CLK 50
 
-* line, code 3, slope code 2
-Xline CLK VDD VDD VSS VSS VSS VSS VDD
+* slope code, static levels; 2 unless a review run sets another
+.param trim0=0 trim1=1
+Vtrim0 TRIM0 VSS {trim0 * vdd}
+Vtrim1 TRIM1 VSS {trim1 * vdd}
+
+* line, code 3
+Xline CLK VDD VDD VSS VSS VSS
++ TRIM0 TRIM1
 + TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 VDD VSS delay_line
 
 * tap loads
