@@ -26,21 +26,22 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 
 netlists: $(NETLISTS) array drawn
 
-# generated schematic
-# The committed current_dac schematic must equal its generator's output.
+# generated schematic and array
+# Every committed output must equal its generator's, so a size is changed in
+# scripts/device_sizes.tcl and the outputs are written again from it.
 drawn:
-	@mkdir -p $(BUILD)
-	python3 scripts/draw_current_dac.py $(BUILD)/current_dac.sch
-	@cmp -s $(BUILD)/current_dac.sch xschem/current_dac.sch || \
-	  { echo "error: xschem/current_dac.sch differs from scripts/draw_current_dac.py"; exit 1; }
+	@mkdir -p $(BUILD)/generated
+	tclsh scripts/draw_current_dac.tcl $(BUILD)/generated/current_dac.sch
+	@cmp -s $(BUILD)/generated/current_dac.sch xschem/current_dac.sch || \
+	  { echo "error: xschem/current_dac.sch differs from scripts/draw_current_dac.tcl"; exit 1; }
 
-# generated array netlist
-# The committed spice/cell_array.spice must equal the generator's output.
 array:
-	@mkdir -p $(BUILD)
-	tclsh scripts/gen_cell_array.tcl > $(BUILD)/cell_array.spice
-	@cmp -s $(BUILD)/cell_array.spice spice/cell_array.spice || \
-	  { echo "error: spice/cell_array.spice differs from scripts/gen_cell_array.tcl"; exit 1; }
+	@mkdir -p $(BUILD)/generated
+	tclsh scripts/gen_cell_array.tcl $(BUILD)/generated
+	@for name in cell_array stage_legs; do \
+	  cmp -s $(BUILD)/generated/$$name.spice spice/$$name.spice || \
+	    { echo "error: spice/$$name.spice differs from scripts/gen_cell_array.tcl"; exit 1; }; \
+	done
 
 # measurement code
 tcltest:

@@ -1,148 +1,223 @@
-* current_dac headroom at code 31
+* current_dac headroom at codes 31 and 7
 * ============================================================================
-* dac_headroom.sp -- current_dac headroom at code 31 with its legs
+* dac_headroom.sp -- current_dac and leg headroom at codes 31 and 7
 * ============================================================================
+
+.include $ROOT/spice/stage_legs.spice
 
 .param vdd = 1.2
 
 * ----------------------------------------------------------------------------
-* Supply, reference current and code
+* Supply, references and codes
 * ----------------------------------------------------------------------------
-* The reference current is an ideal source in the testbench alone. It ramps
-* with the supply so that the input diode never sees current at 0 V.
+* Each code has its own reference and DAC, slope code 2 as in the line.
 
-vsup    vdd    0      pwl(0 0 1u {vdd})
-iref    vdd    iref   pwl(0 0 1u 10u)
+vsup    vdd    0      pwl(0 0 100n {vdd})
 
-xdut    iref   vdd vdd vdd vdd vdd   vbn vbp   vdd 0   current_dac
+xreference31 0 vdd iref31 vdd 0 current_reference
+xdac31  iref31 vdd vdd vdd vdd vdd vbn31 vbp31 vcn31 vcp31 selhi31 selhib31 vdd 0 current_dac
+xreference7  0 vdd iref7 vdd 0 current_reference
+xdac7   iref7  vdd vdd vdd 0 0     vbn7 vbp7 vcn7 vcp7 selhi7 selhib7 vdd 0 current_dac
 
 * ----------------------------------------------------------------------------
-* Local legs on VBN and VBP
+* One conducting stage a code
 * ----------------------------------------------------------------------------
-* Nine stages' legs with their rail-end switches. Leg 0 is the one stage
-* that conducts, legs 1 to 8 idle with their switches open. Drains sit on a
-* mid-rail node so that the on leg stays saturated.
+* The sink half conducts with its trigger node 0.5 V below VDD, the source
+* half with its trigger node 0.5 V above VSS. That is the trigger node at the
+* driven node's switching point at the slow corner, its lowest point in a
+* counted ramp.
 
-vmid    mid    0      {vdd/2}
-vsense0 mid    dn0    0
-xln0    dn0    vbn    sn0    0      sg13_lv_nmos w=8u l=1.5u ng=2
-xsn0    sn0    vdd    0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp0    dp0    vbp    sp0    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
-xsp0    sp0    0      vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
-vsensp0 dp0    mid    0
-xln1    mid    vbn    sn1    0      sg13_lv_nmos w=8u l=1.5u ng=2
-xsn1    sn1    0      0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp1    mid    vbp    sp1    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
-xsp1    sp1    vdd    vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
-xln2    mid    vbn    sn2    0      sg13_lv_nmos w=8u l=1.5u ng=2
-xsn2    sn2    0      0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp2    mid    vbp    sp2    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
-xsp2    sp2    vdd    vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
-xln3    mid    vbn    sn3    0      sg13_lv_nmos w=8u l=1.5u ng=2
-xsn3    sn3    0      0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp3    mid    vbp    sp3    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
-xsp3    sp3    vdd    vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
-xln4    mid    vbn    sn4    0      sg13_lv_nmos w=8u l=1.5u ng=2
-xsn4    sn4    0      0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp4    mid    vbp    sp4    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
-xsp4    sp4    vdd    vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
-xln5    mid    vbn    sn5    0      sg13_lv_nmos w=8u l=1.5u ng=2
-xsn5    sn5    0      0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp5    mid    vbp    sp5    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
-xsp5    sp5    vdd    vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
-xln6    mid    vbn    sn6    0      sg13_lv_nmos w=8u l=1.5u ng=2
-xsn6    sn6    0      0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp6    mid    vbp    sp6    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
-xsp6    sp6    vdd    vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
-xln7    mid    vbn    sn7    0      sg13_lv_nmos w=8u l=1.5u ng=2
-xsn7    sn7    0      0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp7    mid    vbp    sp7    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
-xsp7    sp7    vdd    vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
-xln8    mid    vbn    sn8    0      sg13_lv_nmos w=8u l=1.5u ng=2
-xsn8    sn8    0      0      0      sg13_lv_nmos w=2u l=0.13u ng=1
-xlp8    mid    vbp    sp8    vdd    sg13_lv_pmos w=12u l=0.5u ng=2
-xsp8    sp8    vdd    vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1
+vsink   sink   0 {vdd - 0.5}
+vsource source 0 0.5
+vidle_n idle_n 0 0
+vidle_p idle_p 0 {vdd}
+
+xsink31   vdd sink   idle_n vbn31 vbp31 vcn31 vcp31 selhi31 selhib31 vdd 0 stage_legs
+xsource31 0   idle_p source vbn31 vbp31 vcn31 vcp31 selhi31 selhib31 vdd 0 stage_legs
+xsink7    vdd sink   idle_n vbn7  vbp7  vcn7  vcp7  selhi7  selhib7  vdd 0 stage_legs
+xsource7  0   idle_p source vbn7  vbp7  vcn7  vcp7  selhi7  selhib7  vdd 0 stage_legs
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* At code 31 the slowest bias pole is below 50 ns, so 2 us after the ramp is
-* settled many times over. Only the margins' operands are saved.
+* The reference has started and every line has settled long before 3 us.
+* The masters' select and rail switches run in triode by design and are not
+* counted, nor are the lower devices of the short masters' series pairs.
 
-.save v(vbn) v(vbp) i(vsense0) i(vsensp0)
-.save @n.xdut.xmmn.nsg13_lv_nmos[ids] @n.xdut.xmmp.nsg13_lv_pmos[ids]
+.save v(vbn31) v(vbp31) v(vbn7) v(vbp7) v(vcn7) v(vcp7)
 .save
-+ @n.xdut.xmnuu.nsg13_lv_nmos[vds] @n.xdut.xmnuu.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmnu0.nsg13_lv_nmos[vds] @n.xdut.xmnu0.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmnu1.nsg13_lv_nmos[vds] @n.xdut.xmnu1.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmnu2.nsg13_lv_nmos[vds] @n.xdut.xmnu2.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmnu3.nsg13_lv_nmos[vds] @n.xdut.xmnu3.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmnu4.nsg13_lv_nmos[vds] @n.xdut.xmnu4.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmncu.nsg13_lv_nmos[vds] @n.xdut.xmncu.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmnc0.nsg13_lv_nmos[vds] @n.xdut.xmnc0.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmnc1.nsg13_lv_nmos[vds] @n.xdut.xmnc1.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmnc2.nsg13_lv_nmos[vds] @n.xdut.xmnc2.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmnc3.nsg13_lv_nmos[vds] @n.xdut.xmnc3.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmnc4.nsg13_lv_nmos[vds] @n.xdut.xmnc4.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmmn.nsg13_lv_nmos[vds] @n.xdut.xmmn.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmpuu.nsg13_lv_pmos[vds] @n.xdut.xmpuu.nsg13_lv_pmos[vdss]
-+ @n.xdut.xmpu0.nsg13_lv_pmos[vds] @n.xdut.xmpu0.nsg13_lv_pmos[vdss]
-+ @n.xdut.xmpu1.nsg13_lv_pmos[vds] @n.xdut.xmpu1.nsg13_lv_pmos[vdss]
-+ @n.xdut.xmpu2.nsg13_lv_pmos[vds] @n.xdut.xmpu2.nsg13_lv_pmos[vdss]
-+ @n.xdut.xmpu3.nsg13_lv_pmos[vds] @n.xdut.xmpu3.nsg13_lv_pmos[vdss]
-+ @n.xdut.xmpu4.nsg13_lv_pmos[vds] @n.xdut.xmpu4.nsg13_lv_pmos[vdss]
-+ @n.xdut.xmpcu.nsg13_lv_pmos[vds] @n.xdut.xmpcu.nsg13_lv_pmos[vdss]
-+ @n.xdut.xmpc0.nsg13_lv_pmos[vds] @n.xdut.xmpc0.nsg13_lv_pmos[vdss]
-+ @n.xdut.xmpc1.nsg13_lv_pmos[vds] @n.xdut.xmpc1.nsg13_lv_pmos[vdss]
-+ @n.xdut.xmpc2.nsg13_lv_pmos[vds] @n.xdut.xmpc2.nsg13_lv_pmos[vdss]
-+ @n.xdut.xmpc3.nsg13_lv_pmos[vds] @n.xdut.xmpc3.nsg13_lv_pmos[vdss]
-+ @n.xdut.xmpc4.nsg13_lv_pmos[vds] @n.xdut.xmpc4.nsg13_lv_pmos[vdss]
-+ @n.xdut.xmmp.nsg13_lv_pmos[vds] @n.xdut.xmmp.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmnuu.nsg13_lv_nmos[vds] @n.xdac31.xmnuu.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmnu0.nsg13_lv_nmos[vds] @n.xdac31.xmnu0.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmnu1.nsg13_lv_nmos[vds] @n.xdac31.xmnu1.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmnu2.nsg13_lv_nmos[vds] @n.xdac31.xmnu2.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmnu3.nsg13_lv_nmos[vds] @n.xdac31.xmnu3.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmnu4.nsg13_lv_nmos[vds] @n.xdac31.xmnu4.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmncu.nsg13_lv_nmos[vds] @n.xdac31.xmncu.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmnc0.nsg13_lv_nmos[vds] @n.xdac31.xmnc0.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmnc1.nsg13_lv_nmos[vds] @n.xdac31.xmnc1.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmnc2.nsg13_lv_nmos[vds] @n.xdac31.xmnc2.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmnc3.nsg13_lv_nmos[vds] @n.xdac31.xmnc3.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmnc4.nsg13_lv_nmos[vds] @n.xdac31.xmnc4.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmsink_short1.nsg13_lv_nmos[vds] @n.xdac31.xmsink_short1.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmsink_short3.nsg13_lv_nmos[vds] @n.xdac31.xmsink_short3.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmpuu.nsg13_lv_pmos[vds] @n.xdac31.xmpuu.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmpu0.nsg13_lv_pmos[vds] @n.xdac31.xmpu0.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmpu1.nsg13_lv_pmos[vds] @n.xdac31.xmpu1.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmpu2.nsg13_lv_pmos[vds] @n.xdac31.xmpu2.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmpu3.nsg13_lv_pmos[vds] @n.xdac31.xmpu3.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmpu4.nsg13_lv_pmos[vds] @n.xdac31.xmpu4.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmpcu.nsg13_lv_pmos[vds] @n.xdac31.xmpcu.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmpc0.nsg13_lv_pmos[vds] @n.xdac31.xmpc0.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmpc1.nsg13_lv_pmos[vds] @n.xdac31.xmpc1.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmpc2.nsg13_lv_pmos[vds] @n.xdac31.xmpc2.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmpc3.nsg13_lv_pmos[vds] @n.xdac31.xmpc3.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmpc4.nsg13_lv_pmos[vds] @n.xdac31.xmpc4.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmsource_short1.nsg13_lv_pmos[vds] @n.xdac31.xmsource_short1.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmsource_short3.nsg13_lv_pmos[vds] @n.xdac31.xmsource_short3.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmnuu.nsg13_lv_nmos[vds] @n.xdac7.xmnuu.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmnu0.nsg13_lv_nmos[vds] @n.xdac7.xmnu0.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmnu1.nsg13_lv_nmos[vds] @n.xdac7.xmnu1.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmnu2.nsg13_lv_nmos[vds] @n.xdac7.xmnu2.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmncu.nsg13_lv_nmos[vds] @n.xdac7.xmncu.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmnc0.nsg13_lv_nmos[vds] @n.xdac7.xmnc0.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmnc1.nsg13_lv_nmos[vds] @n.xdac7.xmnc1.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmnc2.nsg13_lv_nmos[vds] @n.xdac7.xmnc2.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmsink_long.nsg13_lv_nmos[vds] @n.xdac7.xmsink_long.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmsink_cascode.nsg13_lv_nmos[vds] @n.xdac7.xmsink_cascode.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmcpu.nsg13_lv_nmos[vds] @n.xdac7.xmcpu.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmcp0.nsg13_lv_nmos[vds] @n.xdac7.xmcp0.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmcp1.nsg13_lv_nmos[vds] @n.xdac7.xmcp1.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmcp2.nsg13_lv_nmos[vds] @n.xdac7.xmcp2.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmpuu.nsg13_lv_pmos[vds] @n.xdac7.xmpuu.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmpu0.nsg13_lv_pmos[vds] @n.xdac7.xmpu0.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmpu1.nsg13_lv_pmos[vds] @n.xdac7.xmpu1.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmpu2.nsg13_lv_pmos[vds] @n.xdac7.xmpu2.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmpcu.nsg13_lv_pmos[vds] @n.xdac7.xmpcu.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmpc0.nsg13_lv_pmos[vds] @n.xdac7.xmpc0.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmpc1.nsg13_lv_pmos[vds] @n.xdac7.xmpc1.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmpc2.nsg13_lv_pmos[vds] @n.xdac7.xmpc2.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmsource_long.nsg13_lv_pmos[vds] @n.xdac7.xmsource_long.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmsource_cascode.nsg13_lv_pmos[vds] @n.xdac7.xmsource_cascode.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmcnu.nsg13_lv_pmos[vds] @n.xdac7.xmcnu.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmcn0.nsg13_lv_pmos[vds] @n.xdac7.xmcn0.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmcn1.nsg13_lv_pmos[vds] @n.xdac7.xmcn1.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmcn2.nsg13_lv_pmos[vds] @n.xdac7.xmcn2.nsg13_lv_pmos[vdss]
++ @n.xsink31.xsink_short.nsg13_lv_nmos[vds] @n.xsink31.xsink_short.nsg13_lv_nmos[vdss]
++ @n.xsource31.xsource_short.nsg13_lv_pmos[vds] @n.xsource31.xsource_short.nsg13_lv_pmos[vdss]
++ @n.xsink7.xsink_long.nsg13_lv_nmos[vds] @n.xsink7.xsink_long.nsg13_lv_nmos[vdss]
++ @n.xsink7.xsink_cascode.nsg13_lv_nmos[vds] @n.xsink7.xsink_cascode.nsg13_lv_nmos[vdss]
++ @n.xsource7.xsource_long.nsg13_lv_pmos[vds] @n.xsource7.xsource_long.nsg13_lv_pmos[vdss]
++ @n.xsource7.xsource_cascode.nsg13_lv_pmos[vds] @n.xsource7.xsource_cascode.nsg13_lv_pmos[vdss]
 
 .control
 set num_threads=1
-tran 2n 3u
+tran 5n 3u
 
-* bias lines and master currents
-meas tran vbn_end find v(vbn) at=3u
-meas tran vbp_end find v(vbp) at=3u
-let isink = @n.xdut.xmmn.nsg13_lv_nmos[ids]
-let isource = @n.xdut.xmmp.nsg13_lv_pmos[ids]
-meas tran isink_end find isink at=3u
-meas tran isource_end find isource at=3u
-
-* least Vds - Vdsat over outputs, cascodes and masters
+* least Vds - Vdsat at code 31, short segments
 * A device that is not found leaves m at its preset -1 V, so the row fails.
 let margin = 1
-foreach dev xmnuu xmnu0 xmnu1 xmnu2 xmnu3 xmnu4 xmncu xmnc0 xmnc1 xmnc2 xmnc3 xmnc4 xmmn
+foreach device xmnuu xmnu0 xmnu1 xmnu2 xmnu3 xmnu4 xmncu xmnc0 xmnc1 xmnc2 xmnc3 xmnc4 xmsink_short1 xmsink_short3
   let m = -1
   let vds = 0
   let vdss = 0
-  let vds = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vds])
-  let vdss = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vdss])
+  let vds = abs(@n.xdac31.{$device}.nsg13_lv_nmos[vds])
+  let vdss = abs(@n.xdac31.{$device}.nsg13_lv_nmos[vdss])
   let m = vds[length(vds) - 1] - vdss[length(vdss) - 1]
   if m < margin
     let margin = m
   end
 end
-foreach dev xmpuu xmpu0 xmpu1 xmpu2 xmpu3 xmpu4 xmpcu xmpc0 xmpc1 xmpc2 xmpc3 xmpc4 xmmp
+foreach device xmpuu xmpu0 xmpu1 xmpu2 xmpu3 xmpu4 xmpcu xmpc0 xmpc1 xmpc2 xmpc3 xmpc4 xmsource_short1 xmsource_short3
   let m = -1
   let vds = 0
   let vdss = 0
-  let vds = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vds])
-  let vdss = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vdss])
+  let vds = abs(@n.xdac31.{$device}.nsg13_lv_pmos[vds])
+  let vdss = abs(@n.xdac31.{$device}.nsg13_lv_pmos[vdss])
   let m = vds[length(vds) - 1] - vdss[length(vdss) - 1]
   if m < margin
     let margin = m
   end
 end
-let dac_saturation_margin_mv = 1000 * margin
-print dac_saturation_margin_mv
-let vbn_v = vbn_end
-let vbp_v = vbp_end
-let master_sink_ua = 1e6 * abs(isink_end)
-let master_source_ua = 1e6 * abs(isource_end)
-print vbn_v vbp_v master_sink_ua master_source_ua
+foreach device xsink_short
+  let m = -1
+  let vds = 0
+  let vdss = 0
+  let vds = abs(@n.xsink31.{$device}.nsg13_lv_nmos[vds])
+  let vdss = abs(@n.xsink31.{$device}.nsg13_lv_nmos[vdss])
+  let m = vds[length(vds) - 1] - vdss[length(vdss) - 1]
+  if m < margin
+    let margin = m
+  end
+end
+foreach device xsource_short
+  let m = -1
+  let vds = 0
+  let vdss = 0
+  let vds = abs(@n.xsource31.{$device}.nsg13_lv_pmos[vds])
+  let vdss = abs(@n.xsource31.{$device}.nsg13_lv_pmos[vdss])
+  let m = vds[length(vds) - 1] - vdss[length(vdss) - 1]
+  if m < margin
+    let margin = m
+  end
+end
+let margin_code31_mv = 1000 * margin
+
+* least Vds - Vdsat at code 7, long segments and cascodes
+let margin = 1
+foreach device xmnuu xmnu0 xmnu1 xmnu2 xmncu xmnc0 xmnc1 xmnc2 xmsink_long xmsink_cascode xmcpu xmcp0 xmcp1 xmcp2
+  let m = -1
+  let vds = 0
+  let vdss = 0
+  let vds = abs(@n.xdac7.{$device}.nsg13_lv_nmos[vds])
+  let vdss = abs(@n.xdac7.{$device}.nsg13_lv_nmos[vdss])
+  let m = vds[length(vds) - 1] - vdss[length(vdss) - 1]
+  if m < margin
+    let margin = m
+  end
+end
+foreach device xmpuu xmpu0 xmpu1 xmpu2 xmpcu xmpc0 xmpc1 xmpc2 xmsource_long xmsource_cascode xmcnu xmcn0 xmcn1 xmcn2
+  let m = -1
+  let vds = 0
+  let vdss = 0
+  let vds = abs(@n.xdac7.{$device}.nsg13_lv_pmos[vds])
+  let vdss = abs(@n.xdac7.{$device}.nsg13_lv_pmos[vdss])
+  let m = vds[length(vds) - 1] - vdss[length(vdss) - 1]
+  if m < margin
+    let margin = m
+  end
+end
+foreach device xsink_long xsink_cascode
+  let m = -1
+  let vds = 0
+  let vdss = 0
+  let vds = abs(@n.xsink7.{$device}.nsg13_lv_nmos[vds])
+  let vdss = abs(@n.xsink7.{$device}.nsg13_lv_nmos[vdss])
+  let m = vds[length(vds) - 1] - vdss[length(vdss) - 1]
+  if m < margin
+    let margin = m
+  end
+end
+foreach device xsource_long xsource_cascode
+  let m = -1
+  let vds = 0
+  let vdss = 0
+  let vds = abs(@n.xsource7.{$device}.nsg13_lv_pmos[vds])
+  let vdss = abs(@n.xsource7.{$device}.nsg13_lv_pmos[vdss])
+  let m = vds[length(vds) - 1] - vdss[length(vdss) - 1]
+  if m < margin
+    let margin = m
+  end
+end
+let margin_code7_mv = 1000 * margin
+
+let dac_saturation_margin_mv = min(margin_code31_mv, margin_code7_mv)
+print dac_saturation_margin_mv margin_code31_mv margin_code7_mv
+let last = length(time) - 1
+let vbn_code31_v = v(vbn31)[last]
+let vbp_code31_v = v(vbp31)[last]
+let vcn_code7_v = v(vcn7)[last]
+let vcp_code7_v = v(vcp7)[last]
+print vbn_code31_v vbp_code31_v vcn_code7_v vcp_code7_v
 .endc
 
 .end

@@ -12,7 +12,7 @@ lowest_code -- whole line at code 0, 25 MHz, after a stopped clock
 * the kicks of the running legs. Edges are counted from the rising edge that
 * starts the high stop, so the armed trigger nodes must hold through both
 * stops; delays are taken over the last ten cycles.
-.param period=40n settle=4u cycles=60
+.param period=40n settle=2u cycles=60
 
 * supply and clock
 Vdd VDD 0 pwl(0 0 100n {vdd})
@@ -41,8 +41,8 @@ Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
 .save v(VDD) v(xline.vbn) v(xline.vbp) v(xline.q3) v(xline.q4)
 .save v(xline.xarray.sink4) v(xline.xarray.source4) v(xline.xarray.sink_tail4) v(xline.xarray.source_tail4)
 .save v(xline.xarray.xcell4.xa) v(xline.xarray.xcell4.yb)
-.save @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vds] @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vdss]
-.save @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vds] @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vdss]
+.save @n.xline.xarray.xsink_long4.nsg13_lv_nmos[vds] @n.xline.xarray.xsink_long4.nsg13_lv_nmos[vdss]
+.save @n.xline.xarray.xsource_long4.nsg13_lv_pmos[vds] @n.xline.xarray.xsource_long4.nsg13_lv_pmos[vdss]
 
 .tran 1n {settle + 2u + (cycles + 2)*period} 0 100p
 
@@ -100,10 +100,10 @@ let flip_fall_ps = 1e12 * (fall_q - fall_yb)
 print ramp_fall_ps turn_on_fall_ps flip_fall_ps
 
 * least leg Vds - Vdsat, at the trip point of stage 4
-meas tran sink_vds find @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vds] at=$&rise_trip
-meas tran sink_vdss find @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vdss] at=$&rise_trip
-meas tran source_vds find @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vds] at=$&fall_trip
-meas tran source_vdss find @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vdss] at=$&fall_trip
+meas tran sink_vds find @n.xline.xarray.xsink_long4.nsg13_lv_nmos[vds] at=$&rise_trip
+meas tran sink_vdss find @n.xline.xarray.xsink_long4.nsg13_lv_nmos[vdss] at=$&rise_trip
+meas tran source_vds find @n.xline.xarray.xsource_long4.nsg13_lv_pmos[vds] at=$&fall_trip
+meas tran source_vdss find @n.xline.xarray.xsource_long4.nsg13_lv_pmos[vdss] at=$&fall_trip
 let sink_margin = abs(sink_vds) - abs(sink_vdss)
 let source_margin = abs(source_vds) - abs(source_vdss)
 let leg_margin_mv = 1000 * sink_margin

@@ -10,7 +10,7 @@ supply_sweep -- whole line at code 3, 100 MHz, three supplies
 * The clock stays low while the bias lines settle after the supply ramp, then
 * runs warm-up cycles until the bias has taken up the load of the running
 * legs; the control section counts them.
-.param period=10n settle=4u cycles=40
+.param period=10n settle=2.5u cycles=40
 
 * supply and clock
 Vdd VDD 0 pwl(0 0 100n {vdd})

@@ -7,14 +7,17 @@
 
 * bias
 Xreference TRIM0 TRIM1 IREF VDD VSS current_reference
-Xdac IREF CODE0 CODE1 CODE2 CODE3 CODE4 VBN VBP VDD VSS current_dac
+Xdac IREF CODE0 CODE1 CODE2 CODE3 CODE4 VBN VBP VCN VCP SELHI SELHIB VDD VSS
++ current_dac
 
 * signal path
 Xreceiver CLK D0 VDD VSS input_receiver
-Xarray D0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 VBN VBP VDD VSS cell_array
+Xarray D0 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 VBN VBP VCN VCP SELHI SELHIB VDD VSS
++ cell_array
 
 * taps
-Xrestorer0 D0 TAP0 VDD VSS edge_restorer
+* TAP0 is taken from the dummy stage, so TAP0 to TAP1 spans stage 1 alone.
+Xrestorer0 Q0 TAP0 VDD VSS edge_restorer
 Xrestorer1 Q1 TAP1 VDD VSS edge_restorer
 Xrestorer2 Q2 TAP2 VDD VSS edge_restorer
 Xrestorer3 Q3 TAP3 VDD VSS edge_restorer

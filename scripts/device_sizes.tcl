@@ -1,0 +1,145 @@
+# ----------------------------------------------------------------------------
+# device_sizes.tcl -- sizes of the legs, masters and bias devices
+# ----------------------------------------------------------------------------
+
+# Each entry is {kind width length fingers reason}. Widths and lengths are in
+# um. The masters run at half the leg current: each is half a leg in the same
+# finger width, so leg and master meet at one current density.
+
+proc size {name kind width length fingers reason} {
+    set ::device_size($name) [list $kind $width $length $fingers $reason]
+}
+
+# ----------------------------------------------------------------------------
+# Stage legs
+# ----------------------------------------------------------------------------
+
+# sink side, codes 0 to 7
+size sink_long           n  8    1.5   2  "long for matching at code 3, 12 um2"
+size sink_cascode        n  4    0.3   1  "holds the long segment's Vds against the trigger node"
+size sink_select_long    n  2    0.13  1  "static select, at most 8 units"
+
+# sink side, codes 8 to 31
+size sink_short          n  8    0.3   2  "short, so little channel charge is drawn from the trigger node"
+size sink_select_short   n  4    0.13  1  "static select, 32 units at 20 mV or less"
+
+# sink rail switch
+size sink_switch         n  2    0.13  1  "rail end, gate loads the previous stage"
+
+# source side, codes 0 to 7
+size source_long         p  12   0.5   2  "6 um2, its drain sits behind the cascode"
+size source_cascode      p  6    0.3   1  "holds the long segment's Vsd against the trigger node"
+size source_select_long  p  4    0.13  1  "static select, at most 8 units"
+
+# source side, codes 8 to 31
+size source_short        p  12   0.2   2  "short, so little channel charge is drawn from the trigger node"
+size source_select_short p  8    0.13  1  "static select, 32 units at 20 mV or less"
+
+# source rail switch
+size source_switch       p  4    0.13  1  "rail end, gate loads the previous stage"
+
+# ----------------------------------------------------------------------------
+# DAC input, bias branches and units
+# ----------------------------------------------------------------------------
+
+size dac_input           n  2    2     1  "one of four input diodes, so one unit is IREF/4"
+size code_inverter_p     p  1    0.13  1  "static level, minimum size"
+size code_inverter_n     n  0.5  0.13  1  "static level, minimum size"
+size select_nor_p        p  2    0.13  1  "static level, series pair"
+size select_nor_n        n  0.5  0.13  1  "static level"
+size select_inverter_p   p  2    0.13  1  "drives twenty select gates, static"
+size select_inverter_n   n  1    0.13  1  "drives twenty select gates, static"
+
+size bias_unit_n         n  2    2     1  "about one unit from IREF"
+size bias_cascode_wide   n  20   0.5   1  "wide cascode from IREF, keeps the bias currents off VDD"
+size bias_cascode_n      n  16   2     1  "cascode replica, L=2u so PG moving with VDD barely reaches it"
+size bias_diode_p        p  1    2     1  "weak diode, equal margins of pMOS unit and cascode at code 31, slow"
+size bias_diode_n        n  0.5  4     1  "weak diode, equal margins of nMOS unit and cascode at code 31, slow"
+size input_unit_p        p  4    2     1  "pMOS input, two DAC units a copy"
+size input_cascode_p     p  8    0.5   1  "input cascode, the diode is taken at its drain"
+
+size unit_n              n  1    4     1  "1.25 uA, half a leg unit, L=4u keeps NG above the units' Vds"
+size unit_cascode_n      n  2    0.5   1  "low Vdsat for 0.35 V of headroom"
+size unit_p              p  2    2     1  "1.25 uA, half a leg unit"
+size unit_cascode_p      p  4    0.5   1  "low Vdsat for 0.35 V of headroom"
+size gate_switch         n  0.5  1     1  "L=1u against leakage out of the unit gate line when hot"
+size gate_switch_p       p  0.5  1     1  "L=1u against leakage out of the unit gate line when hot"
+
+# ----------------------------------------------------------------------------
+# Masters
+# ----------------------------------------------------------------------------
+
+# The short masters are two series pairs of half-leg fingers in parallel:
+# half the leg current at twice the leg's gate area.
+size master_sink_long           n  4    1.5   1  "half a sink_long, one finger"
+size master_sink_cascode        n  2    0.3   1  "half a sink_cascode"
+size master_sink_select_long    n  1    0.13  1  "half a sink_select_long"
+size master_sink_short_finger   n  4    0.3   1  "one sink_short finger, four in a 2 by 2 array"
+size master_sink_select_short   n  2    0.13  1  "half a sink_select_short"
+size master_sink_switch         n  1    0.13  1  "half a sink_switch, always on"
+size master_source_long         p  6    0.5   1  "half a source_long, one finger"
+size master_source_cascode      p  3    0.3   1  "half a source_cascode"
+size master_source_select_long  p  2    0.13  1  "half a source_select_long"
+size master_source_short_finger p  6    0.2   1  "one source_short finger, four in a 2 by 2 array"
+size master_source_select_short p  4    0.13  1  "half a source_select_short"
+size master_source_switch       p  2    0.13  1  "half a source_switch, always on"
+
+# ----------------------------------------------------------------------------
+# Cascode bias replicas
+# ----------------------------------------------------------------------------
+
+# Each replica carries the low three code bits and the unit, so its cascode
+# gate follows the long segment's current from code 0 to code 7.
+size cascode_n_diode     n  2    0.3   1  "master_sink_cascode copy, one Vgs above the triode drop"
+size cascode_n_triode    n  1    3     1  "triode, sets the long segment's Vds"
+size cascode_p_diode     p  3    0.3   1  "master_source_cascode copy, one Vsg below the triode drop"
+size cascode_p_triode    p  1    1     1  "triode, sets the long segment's Vsd"
+
+# ----------------------------------------------------------------------------
+# Decoupling
+# ----------------------------------------------------------------------------
+
+# MOS capacitors in fingers of 10 um by 4 um.
+size decoupling_vbn      n  240  4     24 "960 um2"
+size decoupling_vbp      p  120  4     12 "480 um2"
+size decoupling_vcn      n  20   4     2  "80 um2"
+size decoupling_vcp      p  20   4     2  "80 um2"
+
+# ----------------------------------------------------------------------------
+# Estimated wire loads
+# ----------------------------------------------------------------------------
+
+array set wire_load {
+    trigger  2f
+    output   4f
+    bias     50f
+    cascode  50f
+    select   50f
+}
+
+# ----------------------------------------------------------------------------
+# Access
+# ----------------------------------------------------------------------------
+
+proc size_of {name} {
+    if {![info exists ::device_size($name)]} {
+        error "device_sizes.tcl has no size for $name"
+    }
+    return $::device_size($name)
+}
+
+proc micron {value} {
+    set text [string trimright [string trimright [format %.3f $value] 0] .]
+    return ${text}u
+}
+
+# kit device with its size, as on a SPICE instance line
+proc kit_device {name} {
+    lassign [size_of $name] kind width length fingers
+    set model [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    return "$model w=[micron $width] l=[micron $length] ng=$fingers"
+}
+
+proc reason_of {name} {
+    return [lindex [size_of $name] 4]
+}

@@ -1,0 +1,213 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# draw_current_dac.tcl -- types out the current_dac schematic
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] device_sizes.tcl]
+
+set devices {}
+
+# Widths in the table are for one unit; weight multiplies width and fingers.
+proc device {name size drain gate source bulk {weight 1} {note ""}} {
+    lassign [size_of $size] kind width length fingers reason
+    set width   [expr {$width * $weight}]
+    set fingers [expr {$fingers * $weight}]
+    if {$note ne ""} {
+        set reason "$reason, $note"
+    }
+    lappend ::devices [list $name $kind $width $length $fingers $drain $gate $source $bulk $reason]
+}
+
+# ----------------------------------------------------------------------------
+# Input, code inverters and segment select
+# ----------------------------------------------------------------------------
+
+for {set i 0} {$i < 4} {incr i} {
+    device MIN$i dac_input IREF IREF VSS VSS
+}
+
+for {set k 0} {$k < 5} {incr k} {
+    device MIVP$k code_inverter_p CODEB$k CODE$k VDD VDD
+    device MIVN$k code_inverter_n CODEB$k CODE$k VSS VSS
+}
+
+# SELHI is CODE3 or CODE4, codes 8 to 31
+device MSELP3 select_nor_p     select_series CODE3  VDD           VDD
+device MSELP4 select_nor_p     SELHIB        CODE4  select_series VDD
+device MSELN3 select_nor_n     SELHIB        CODE3  VSS           VSS
+device MSELN4 select_nor_n     SELHIB        CODE4  VSS           VSS
+device MSELP  select_inverter_p SELHI        SELHIB VDD           VDD
+device MSELN  select_inverter_n SELHI        SELHIB VSS           VSS
+
+# ----------------------------------------------------------------------------
+# Bias branches of the DAC
+# ----------------------------------------------------------------------------
+
+device MNB1  bias_unit_n       NB1        IREF       VSS  VSS
+device MNB1C bias_cascode_wide PCASCODE   IREF       NB1  VSS
+device MPVC  bias_diode_p      PCASCODE   PCASCODE   VDD  VDD
+device MPB4  bias_diode_p      NREPLICA   PCASCODE   VDD  VDD 1 "copy for the NREPLICA stack"
+device MNX2  bias_cascode_n    NREPLICA   NREPLICA   NX   VSS
+device MNX1  dac_input         NX         NX         VSS  VSS 1 "input diode replica"
+device MNB2  dac_input         NB2        IREF       VSS  VSS 2 "two input copies, so PG slews fast at start-up"
+device MNB2C bias_cascode_n    PG         NREPLICA   NB2  VSS 2
+device MPIN  input_unit_p      PIS        PG         VDD  VDD 2
+device MPINC input_cascode_p   PG         PCASCODE   PIS  VDD 2
+device MPR   unit_p            PRS        PG         VDD  VDD 4 "four units into the nMOS DAC input, so NG slews fast at start-up"
+device MPRC  unit_cascode_p    NG         PCASCODE   PRS  VDD 4
+device MNR   unit_n            NRS        NG         VSS  VSS 4 "nMOS DAC input, four units"
+device MNRC  unit_cascode_n    NG         NCASCODE   NRS  VSS 4 "the diode is taken at its drain"
+device MPB3  bias_diode_p      NCASCODE   PCASCODE   VDD  VDD 1 "copy that feeds the NCASCODE diode"
+device MNVC  bias_diode_n      NCASCODE   NCASCODE   VSS  VSS
+
+# ----------------------------------------------------------------------------
+# nMOS DAC, sinks the code current from the source master
+# ----------------------------------------------------------------------------
+
+set branches {U 1 0 1 1 2 2 4 3 8 4 16}
+foreach {tag weight} $branches {
+    set gate [expr {$tag eq "U" ? "NG" : "NGS$tag"}]
+    device MNU$tag unit_n         NS$tag $gate    VSS     VSS $weight
+    device MNC$tag unit_cascode_n VBP    NCASCODE NS$tag  VSS $weight
+}
+for {set k 0} {$k < 5} {incr k} {
+    device MNTN$k gate_switch   NGS$k CODE$k  NG  VSS
+    device MNTP$k gate_switch_p NGS$k CODEB$k NG  VDD
+    device MNOF$k gate_switch   NGS$k CODEB$k VSS VSS 1 "holds the units off"
+    device MNPU$k gate_switch_p NS$k  CODE$k  VDD VDD 1 "parks NS at VDD so an off branch draws nothing from VBP"
+}
+
+# ----------------------------------------------------------------------------
+# pMOS DAC, sources the code current into the sink master
+# ----------------------------------------------------------------------------
+
+foreach {tag weight} $branches {
+    set gate [expr {$tag eq "U" ? "PG" : "PUG$tag"}]
+    device MPU$tag unit_p         PS$tag $gate    VDD    VDD $weight
+    device MPC$tag unit_cascode_p VBN    PCASCODE PS$tag VDD $weight
+}
+for {set k 0} {$k < 5} {incr k} {
+    device MPTN$k gate_switch   PUG$k CODE$k  PG  VSS
+    device MPTP$k gate_switch_p PUG$k CODEB$k PG  VDD
+    device MPOF$k gate_switch_p PUG$k CODE$k  VDD VDD 1 "holds the units off"
+    device MPPD$k gate_switch   PS$k  CODEB$k VSS VSS 1 "parks PS at VSS so an off branch puts nothing into VBN"
+}
+
+# ----------------------------------------------------------------------------
+# Sink master on VBN
+# ----------------------------------------------------------------------------
+
+# The long master is cascoded as its leg is, and the diode is taken at the
+# cascode drain, so master and leg see the same Vds.
+device Msink_cascode      master_sink_cascode      VBN             VCN    sink_drain        VSS
+device Msink_long         master_sink_long         sink_drain      VBN    sink_long_source  VSS
+device Msink_select_long  master_sink_select_long  sink_long_source SELHIB sink_tail        VSS
+device Msink_short1       master_sink_short_finger VBN             VBN    sink_series1      VSS
+device Msink_short2       master_sink_short_finger sink_series1    VBN    sink_short_source VSS
+device Msink_short3       master_sink_short_finger VBN             VBN    sink_series2      VSS
+device Msink_short4       master_sink_short_finger sink_series2    VBN    sink_short_source VSS
+device Msink_select_short master_sink_select_short sink_short_source SELHI sink_tail        VSS
+device Msink_switch       master_sink_switch       sink_tail       VDD    VSS               VSS
+
+# ----------------------------------------------------------------------------
+# Source master on VBP
+# ----------------------------------------------------------------------------
+
+device Msource_cascode      master_source_cascode      VBP                VCP    source_drain        VDD
+device Msource_long         master_source_long         source_drain       VBP    source_long_source  VDD
+device Msource_select_long  master_source_select_long  source_long_source SELHI  source_tail         VDD
+device Msource_short1       master_source_short_finger VBP                VBP    source_series1      VDD
+device Msource_short2       master_source_short_finger source_series1     VBP    source_short_source VDD
+device Msource_short3       master_source_short_finger VBP                VBP    source_series2      VDD
+device Msource_short4       master_source_short_finger source_series2     VBP    source_short_source VDD
+device Msource_select_short master_source_select_short source_short_source SELHIB source_tail        VDD
+device Msource_switch       master_source_switch       source_tail        VSS    VDD                 VDD
+
+# ----------------------------------------------------------------------------
+# Cascode bias replicas
+# ----------------------------------------------------------------------------
+
+# Each replica is fed by uncascoded copies of the unit and of bits 0 to 2.
+device MCNU unit_p VCN PG VDD VDD 1 "unit copy for VCN"
+foreach {k weight} {0 1 1 2 2 4} {
+    device MCN$k unit_p VCN PUG$k VDD VDD $weight "bit copy for VCN"
+}
+device MCND cascode_n_diode  VCN            VCN VCN_triode VSS
+device MCNT cascode_n_triode VCN_triode     VCN VSS        VSS
+
+device MCPU unit_n VCP NG VSS VSS 1 "unit copy for VCP"
+foreach {k weight} {0 1 1 2 2 4} {
+    device MCP$k unit_n VCP NGS$k VSS VSS $weight "bit copy for VCP"
+}
+device MCPD cascode_p_diode  VCP            VCP VCP_triode VDD
+device MCPT cascode_p_triode VCP_triode     VCP VDD        VDD
+
+# ----------------------------------------------------------------------------
+# Decoupling
+# ----------------------------------------------------------------------------
+
+device MDN  decoupling_vbn VSS VBN VSS VSS
+device MDP  decoupling_vbp VDD VBP VDD VDD
+device MDCN decoupling_vcn VSS VCN VSS VSS
+device MDCP decoupling_vcp VDD VCP VDD VDD
+
+# ----------------------------------------------------------------------------
+# Schematic
+# ----------------------------------------------------------------------------
+
+set out {}
+lappend out "v {xschem version=3.4.5 file_version=1.2}"
+foreach tag {G K V S E} {
+    lappend out "$tag {}"
+}
+lappend out "T {current_dac.sch -- cascoded binary-weighted bias DAC} -400 -800 0 0 0.4 0.4 {}"
+lappend out "T {Generated by scripts/draw_current_dac.tcl from scripts/device_sizes.tcl; edit those, not this file.} -400 -760 0 0 0.25 0.25 {}"
+
+set ports {{ipin IREF}}
+for {set k 0} {$k < 5} {incr k} {
+    lappend ports [list ipin CODE$k]
+}
+foreach pin {VBN VBP VCN VCP SELHI SELHIB} {
+    lappend ports [list opin $pin]
+}
+lappend ports {iopin VDD} {iopin VSS}
+set index 0
+foreach port $ports {
+    lassign $port symbol label
+    lappend out [format "C {%s.sym} -400 %d 0 0 {name=p%d lab=%s}" $symbol [expr {-680 + 40 * $index}] [expr {$index + 1}] $label]
+    incr index
+}
+
+set label 0
+set columns 8
+set index 0
+foreach entry $devices {
+    lassign $entry name kind width length fingers drain gate source bulk reason
+    set x [expr {400 * ($index % $columns)}]
+    set y [expr {300 * ($index / $columns)}]
+    set symbol [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    lappend out [format "C {sg13g2_pr/%s.sym} %d %d 0 0 {name=%s l=%s w=%s ng=%d m=1 model=%s spiceprefix=X}" \
+                     $symbol $x $y $name [micron $length] [micron $width] $fingers $symbol]
+    if {$kind eq "n"} {
+        set drain_y [expr {$y - 30}]
+        set source_y [expr {$y + 30}]
+    } else {
+        set drain_y [expr {$y + 30}]
+        set source_y [expr {$y - 30}]
+    }
+    foreach pin [list [list [expr {$x - 20}] $y $gate 0] \
+                     [list [expr {$x + 20}] $drain_y $drain 1] \
+                     [list [expr {$x + 20}] $source_y $source 1] \
+                     [list [expr {$x + 20}] $y $bulk 1]] {
+        lassign $pin px py net flip
+        incr label
+        lappend out [format "C {lab_pin.sym} %d %d 0 %d {name=l%d lab=%s}" $px $py $flip $label $net]
+    }
+    lappend out [format "T {%s} %d %d 0 0 0.2 0.2 {}" $reason [expr {$x - 60}] [expr {$y + 50}]]
+    incr index
+}
+
+set path [expr {$argc > 0 ? [lindex $argv 0] : "current_dac.sch"}]
+set handle [open $path w]
+puts $handle [join $out \n]
+close $handle
