@@ -5,7 +5,7 @@
 
 .include $ROOT/spice/stage_legs.spice
 
-.param vdd = 1.2 settle = 3u period = 10n
+.param vdd = 1.2 settle = 2u period = 10n
 
 * ----------------------------------------------------------------------------
 * Supply and clock

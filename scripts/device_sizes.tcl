@@ -3,8 +3,7 @@
 # ----------------------------------------------------------------------------
 
 # Each entry is {kind width length fingers reason}. Widths and lengths are in
-# um. The masters run at half the leg current: each is half a leg in the same
-# finger width, so leg and master meet at one current density.
+# um, and the width is the total over the fingers.
 
 proc size {name kind width length fingers reason} {
     set ::device_size($name) [list $kind $width $length $fingers $reason]
@@ -56,11 +55,12 @@ size bias_cascode_n      n  16   2     1  "cascode replica, L=2u so PG moving wi
 size bias_diode_p        p  1    2     1  "weak diode, equal margins of pMOS unit and cascode at code 31, slow"
 size bias_diode_n        n  0.5  4     1  "weak diode, equal margins of nMOS unit and cascode at code 31, slow"
 size input_unit_p        p  4    2     1  "pMOS input, two DAC units a copy"
+size input_switch_p      p  2    0.13  1  "static, halves the input for codes 0 to 7"
 size input_cascode_p     p  8    0.5   1  "input cascode, the diode is taken at its drain"
 
-size unit_n              n  1    4     1  "1.25 uA, half a leg unit, L=4u keeps NG above the units' Vds"
+size unit_n              n  1    4     1  "half a leg unit at codes 8 to 31, L=4u keeps NG above the units' Vds"
 size unit_cascode_n      n  2    0.5   1  "low Vdsat for 0.35 V of headroom"
-size unit_p              p  2    2     1  "1.25 uA, half a leg unit"
+size unit_p              p  2    2     1  "half a leg unit at codes 8 to 31, a whole one below"
 size unit_cascode_p      p  4    0.5   1  "low Vdsat for 0.35 V of headroom"
 size gate_switch         n  0.5  1     1  "L=1u against leakage out of the unit gate line when hot"
 size gate_switch_p       p  0.5  1     1  "L=1u against leakage out of the unit gate line when hot"
@@ -69,31 +69,35 @@ size gate_switch_p       p  0.5  1     1  "L=1u against leakage out of the unit 
 # Masters
 # ----------------------------------------------------------------------------
 
-# The short masters are two series pairs of half-leg fingers in parallel:
-# half the leg current at twice the leg's gate area.
-size master_sink_long           n  4    1.5   1  "half a sink_long, one finger"
-size master_sink_cascode        n  2    0.3   1  "half a sink_cascode"
-size master_sink_select_long    n  1    0.13  1  "half a sink_select_long"
-size master_sink_short_finger   n  4    0.3   1  "one sink_short finger, four in a 2 by 2 array"
-size master_sink_select_short   n  2    0.13  1  "half a sink_select_short"
-size master_sink_switch         n  1    0.13  1  "half a sink_switch, always on"
-size master_source_long         p  6    0.5   1  "half a source_long, one finger"
-size master_source_cascode      p  3    0.3   1  "half a source_cascode"
-size master_source_select_long  p  2    0.13  1  "half a source_select_long"
-size master_source_short_finger p  6    0.2   1  "one source_short finger, four in a 2 by 2 array"
-size master_source_select_short p  4    0.13  1  "half a source_select_short"
-size master_source_switch       p  2    0.13  1  "half a source_switch, always on"
+# The long masters copy their legs one to one. The short masters are two
+# series pairs of leg fingers in parallel: half the leg current at twice the
+# leg's gate area.
+size master_sink_long            n  8    1.5   2  "a sink_long"
+size master_sink_cascode         n  4    0.3   1  "a sink_cascode"
+size master_sink_select_long     n  2    0.13  1  "a sink_select_long"
+size master_sink_switch_long     n  2    0.13  1  "a sink_switch, always on"
+size master_sink_short_finger    n  4    0.3   1  "one sink_short finger, four in a 2 by 2 array"
+size master_sink_select_short    n  2    0.13  1  "half a sink_select_short"
+size master_sink_switch_short    n  1    0.13  1  "half a sink_switch, always on"
+size master_source_long          p  12   0.5   2  "a source_long"
+size master_source_cascode       p  6    0.3   1  "a source_cascode"
+size master_source_select_long   p  4    0.13  1  "a source_select_long"
+size master_source_switch_long   p  4    0.13  1  "a source_switch, always on"
+size master_source_short_finger  p  6    0.2   1  "one source_short finger, four in a 2 by 2 array"
+size master_source_select_short  p  4    0.13  1  "half a source_select_short"
+size master_source_switch_short  p  2    0.13  1  "half a source_switch, always on"
 
 # ----------------------------------------------------------------------------
 # Cascode bias replicas
 # ----------------------------------------------------------------------------
 
-# Each replica carries the low three code bits and the unit, so its cascode
-# gate follows the long segment's current from code 0 to code 7.
-size cascode_n_diode     n  2    0.3   1  "master_sink_cascode copy, one Vgs above the triode drop"
-size cascode_n_triode    n  1    3     1  "triode, sets the long segment's Vds"
-size cascode_p_diode     p  3    0.3   1  "master_source_cascode copy, one Vsg below the triode drop"
-size cascode_p_triode    p  1    1     1  "triode, sets the long segment's Vsd"
+# Each replica carries the unit and the low three code bits, so its cascode
+# gate follows the long segment's current from code 0 to code 7. The sink
+# side adds four fixed units and drops the rest across rppd.
+size cascode_n_diode     n  4    0.3   1  "sink_cascode copy, one Vgs above the triode drop"
+size cascode_n_resistor  r  1    24.5  1  "rppd, about 7 kohm, its drop sets the long segment's Vds and barely moves with temperature"
+size cascode_p_diode     p  6    0.3   1  "source_cascode copy, one Vsg below the triode drop"
+size cascode_p_triode    p  2    1     1  "triode, sets the long segment's Vsd"
 
 # ----------------------------------------------------------------------------
 # Decoupling

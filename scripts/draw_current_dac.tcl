@@ -18,6 +18,11 @@ proc device {name size drain gate source bulk {weight 1} {note ""}} {
     lappend ::devices [list $name $kind $width $length $fingers $drain $gate $source $bulk $reason]
 }
 
+proc resistor {name size plus minus} {
+    lassign [size_of $size] kind width length fingers reason
+    lappend ::devices [list $name r $width $length $fingers $plus {} $minus VSS $reason]
+}
+
 # ----------------------------------------------------------------------------
 # Input, code inverters and segment select
 # ----------------------------------------------------------------------------
@@ -51,7 +56,10 @@ device MNX2  bias_cascode_n    NREPLICA   NREPLICA   NX   VSS
 device MNX1  dac_input         NX         NX         VSS  VSS 1 "input diode replica"
 device MNB2  dac_input         NB2        IREF       VSS  VSS 2 "two input copies, so PG slews fast at start-up"
 device MNB2C bias_cascode_n    PG         NREPLICA   NB2  VSS 2
-device MPIN  input_unit_p      PIS        PG         VDD  VDD 2
+device MPIN  input_unit_p      PIS        PG         PIN  VDD
+device MPINS input_switch_p    PIN        VSS        VDD  VDD 1 "always on, replica of MPINHS"
+device MPINH input_unit_p      PIS        PG         PINH VDD 1 "on for codes 8 to 31 only"
+device MPINHS input_switch_p   PINH       SELHIB     VDD  VDD
 device MPINC input_cascode_p   PG         PCASCODE   PIS  VDD 2
 device MPR   unit_p            PRS        PG         VDD  VDD 4 "four units into the nMOS DAC input, so NG slews fast at start-up"
 device MPRC  unit_cascode_p    NG         PCASCODE   PRS  VDD 4
@@ -97,31 +105,35 @@ for {set k 0} {$k < 5} {incr k} {
 # Sink master on VBN
 # ----------------------------------------------------------------------------
 
-# The long master is cascoded as its leg is, and the diode is taken at the
-# cascode drain, so master and leg see the same Vds.
-device Msink_cascode      master_sink_cascode      VBN             VCN    sink_drain        VSS
-device Msink_long         master_sink_long         sink_drain      VBN    sink_long_source  VSS
-device Msink_select_long  master_sink_select_long  sink_long_source SELHIB sink_tail        VSS
-device Msink_short1       master_sink_short_finger VBN             VBN    sink_series1      VSS
-device Msink_short2       master_sink_short_finger sink_series1    VBN    sink_short_source VSS
-device Msink_short3       master_sink_short_finger VBN             VBN    sink_series2      VSS
-device Msink_short4       master_sink_short_finger sink_series2    VBN    sink_short_source VSS
-device Msink_select_short master_sink_select_short sink_short_source SELHI sink_tail        VSS
-device Msink_switch       master_sink_switch       sink_tail       VDD    VSS               VSS
+# For codes 0 to 7 half of MPIN is switched off, so every DAC unit carries a
+# whole leg unit and the long masters copy their legs one to one. That
+# doubles the master's gm where the bias is slowest to settle, and costs no
+# power at full code.
+device Msink_cascode      master_sink_cascode      VBN               VCN    sink_drain        VSS
+device Msink_long         master_sink_long         sink_drain        VBN    sink_long_source  VSS
+device Msink_select_long  master_sink_select_long  sink_long_source  SELHIB sink_long_tail    VSS
+device Msink_switch_long  master_sink_switch_long  sink_long_tail    VDD    VSS               VSS
+device Msink_short1       master_sink_short_finger VBN               VBN    sink_series1      VSS
+device Msink_short2       master_sink_short_finger sink_series1      VBN    sink_short_source VSS
+device Msink_short3       master_sink_short_finger VBN               VBN    sink_series2      VSS
+device Msink_short4       master_sink_short_finger sink_series2      VBN    sink_short_source VSS
+device Msink_select_short master_sink_select_short sink_short_source SELHI  sink_short_tail   VSS
+device Msink_switch_short master_sink_switch_short sink_short_tail   VDD    VSS               VSS
 
 # ----------------------------------------------------------------------------
 # Source master on VBP
 # ----------------------------------------------------------------------------
 
-device Msource_cascode      master_source_cascode      VBP                VCP    source_drain        VDD
-device Msource_long         master_source_long         source_drain       VBP    source_long_source  VDD
-device Msource_select_long  master_source_select_long  source_long_source SELHI  source_tail         VDD
-device Msource_short1       master_source_short_finger VBP                VBP    source_series1      VDD
-device Msource_short2       master_source_short_finger source_series1     VBP    source_short_source VDD
-device Msource_short3       master_source_short_finger VBP                VBP    source_series2      VDD
-device Msource_short4       master_source_short_finger source_series2     VBP    source_short_source VDD
-device Msource_select_short master_source_select_short source_short_source SELHIB source_tail        VDD
-device Msource_switch       master_source_switch       source_tail        VSS    VDD                 VDD
+device Msource_cascode      master_source_cascode      VBP                 VCP    source_drain        VDD
+device Msource_long         master_source_long         source_drain        VBP    source_long_source  VDD
+device Msource_select_long  master_source_select_long  source_long_source  SELHI  source_long_tail    VDD
+device Msource_switch_long  master_source_switch_long  source_long_tail    VSS    VDD                 VDD
+device Msource_short1       master_source_short_finger VBP                 VBP    source_series1      VDD
+device Msource_short2       master_source_short_finger source_series1      VBP    source_short_source VDD
+device Msource_short3       master_source_short_finger VBP                 VBP    source_series2      VDD
+device Msource_short4       master_source_short_finger source_series2      VBP    source_short_source VDD
+device Msource_select_short master_source_select_short source_short_source SELHIB source_short_tail   VDD
+device Msource_switch_short master_source_switch_short source_short_tail   VSS    VDD                 VDD
 
 # ----------------------------------------------------------------------------
 # Cascode bias replicas
@@ -132,8 +144,9 @@ device MCNU unit_p VCN PG VDD VDD 1 "unit copy for VCN"
 foreach {k weight} {0 1 1 2 2 4} {
     device MCN$k unit_p VCN PUG$k VDD VDD $weight "bit copy for VCN"
 }
-device MCND cascode_n_diode  VCN            VCN VCN_triode VSS
-device MCNT cascode_n_triode VCN_triode     VCN VSS        VSS
+device MCNF unit_p VCN PG VDD VDD 4 "fixed copies for VCN, so the drop changes less than the code"
+device MCND cascode_n_diode  VCN VCN VCN_drop VSS
+resistor RCN cascode_n_resistor VCN_drop VSS
 
 device MCPU unit_n VCP NG VSS VSS 1 "unit copy for VCP"
 foreach {k weight} {0 1 1 2 2 4} {
@@ -185,6 +198,18 @@ foreach entry $devices {
     lassign $entry name kind width length fingers drain gate source bulk reason
     set x [expr {400 * ($index % $columns)}]
     set y [expr {300 * ($index / $columns)}]
+    if {$kind eq "r"} {
+        lappend out [format "C {sg13g2_pr/rppd.sym} %d %d 0 0 {name=%s w=%se-6 l=%se-6 model=rppd body=VSS spiceprefix=X b=0 m=1}" \
+                         $x $y $name $width $length]
+        foreach pin [list [list $x [expr {$y - 30}] $drain] [list $x [expr {$y + 30}] $source]] {
+            lassign $pin px py net
+            incr label
+            lappend out [format "C {lab_pin.sym} %d %d 0 0 {name=l%d lab=%s}" $px $py $label $net]
+        }
+        lappend out [format "T {%s} %d %d 0 0 0.2 0.2 {}" $reason [expr {$x - 60}] [expr {$y + 50}]]
+        incr index
+        continue
+    }
     set symbol [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
     lappend out [format "C {sg13g2_pr/%s.sym} %d %d 0 0 {name=%s l=%s w=%s ng=%d m=1 model=%s spiceprefix=X}" \
                      $symbol $x $y $name [micron $length] [micron $width] $fingers $symbol]
