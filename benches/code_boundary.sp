@@ -51,7 +51,7 @@ xcode9 clock_source q9 vdd vdd 0   0   vdd 0 boundary_stage
 * Run
 * ----------------------------------------------------------------------------
 
-.save v(xcode6.q0) v(xcode6.q1) v(xcode7.q0) v(xcode7.q1)
+.save v(vdd) v(clock_source) v(xcode6.q0) v(xcode6.q1) v(xcode7.q0) v(xcode7.q1)
 .save v(xcode8.q0) v(xcode8.q1) v(xcode9.q0) v(xcode9.q1)
 
 .tran 10p {settle + 4 * period} 0 100p
@@ -60,8 +60,9 @@ xcode9 clock_source q9 vdd vdd 0   0   vdd 0 boundary_stage
 run
 
 * third clock period, both edges of the counted stage
-let half = vdd / 2
-let from = settle + 2 * period
+meas tran supply avg v(vdd) from=1u to=1.5u
+let half = supply / 2
+meas tran from when v(clock_source)=$&half rise=3
 foreach code 6 7 8 9
   meas tran rise_in when v(xcode{$code}.q0)=$&half rise=1 td=$&from
   meas tran rise_out when v(xcode{$code}.q1)=$&half rise=1 td=$&from

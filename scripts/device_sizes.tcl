@@ -53,15 +53,15 @@ size bias_unit_n         n  2    2     1  "about one unit from IREF"
 size bias_cascode_wide   n  20   0.5   1  "wide cascode from IREF, keeps the bias currents off VDD"
 size bias_cascode_n      n  16   2     1  "cascode replica, L=2u so PG moving with VDD barely reaches it"
 size bias_diode_p        p  1    2     1  "weak diode, equal margins of pMOS unit and cascode at code 31, slow"
-size bias_diode_n        n  0.5  4     1  "weak diode, equal margins of nMOS unit and cascode at code 31, slow"
-size input_unit_p        p  4    2     1  "pMOS input, two DAC units a copy"
+size bias_diode_n        n  0.65 2     1  "weak diode, equal margins of nMOS unit and cascode at code 31, slow"
+size input_unit_p        p  8    2     2  "pMOS input, two DAC units a copy"
 size input_switch_p      p  2    0.13  1  "static, halves the input for codes 0 to 7"
-size input_cascode_p     p  8    0.5   1  "input cascode, the diode is taken at its drain"
+size input_cascode_p     p  16   0.5   2  "input cascode, the diode is taken at its drain"
 
-size unit_n              n  1    4     1  "half a leg unit at codes 8 to 31, L=4u keeps NG above the units' Vds"
-size unit_cascode_n      n  2    0.5   1  "low Vdsat for 0.35 V of headroom"
-size unit_p              p  2    2     1  "half a leg unit at codes 8 to 31, a whole one below"
-size unit_cascode_p      p  4    0.5   1  "low Vdsat for 0.35 V of headroom"
+size unit_n              n  2    4     1  "half a leg unit at codes 8 to 31, low density for headroom under VBP"
+size unit_cascode_n      n  4    0.5   1  "low Vdsat for 0.35 V of headroom"
+size unit_p              p  4    2     1  "half a leg unit at codes 8 to 31, a whole one below"
+size unit_cascode_p      p  8    0.5   1  "low Vdsat for 0.35 V of headroom"
 size gate_switch         n  0.5  1     1  "L=1u against leakage out of the unit gate line when hot"
 size gate_switch_p       p  0.5  1     1  "L=1u against leakage out of the unit gate line when hot"
 
@@ -95,9 +95,9 @@ size master_source_switch_short  p  2    0.13  1  "half a source_switch, always 
 # gate follows the long segment's current from code 0 to code 7. The sink
 # side adds four fixed units and drops the rest across rppd.
 size cascode_n_diode     n  4    0.3   1  "sink_cascode copy, one Vgs above the triode drop"
-size cascode_n_resistor  r  1    24.5  1  "rppd, about 7 kohm, its drop sets the long segment's Vds and barely moves with temperature"
+size cascode_n_resistor  r  1    25.5  1  "rppd, its drop sets the long segment's Vds and barely moves with temperature"
 size cascode_p_diode     p  6    0.3   1  "source_cascode copy, one Vsg below the triode drop"
-size cascode_p_triode    p  2    1     1  "triode, sets the long segment's Vsd"
+size cascode_p_triode    p  3.2  1     1  "triode, sets the long segment's Vsd"
 
 # ----------------------------------------------------------------------------
 # Decoupling

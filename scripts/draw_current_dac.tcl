@@ -65,7 +65,7 @@ device MPR   unit_p            PRS        PG         VDD  VDD 4 "four units into
 device MPRC  unit_cascode_p    NG         PCASCODE   PRS  VDD 4
 device MNR   unit_n            NRS        NG         VSS  VSS 4 "nMOS DAC input, four units"
 device MNRC  unit_cascode_n    NG         NCASCODE   NRS  VSS 4 "the diode is taken at its drain"
-device MPB3  bias_diode_p      NCASCODE   PCASCODE   VDD  VDD 1 "copy that feeds the NCASCODE diode"
+device MPB3  unit_p            NCASCODE   PG         VDD  VDD 2 "feeds the NCASCODE diode, doubles with the units below code 8"
 device MNVC  bias_diode_n      NCASCODE   NCASCODE   VSS  VSS
 
 # ----------------------------------------------------------------------------
