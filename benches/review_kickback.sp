@@ -24,9 +24,10 @@ xdut    iref code0 code1 code2 code3 code4 vbn vbp vcn vcp selhi selhib vdd 0 cu
 * ----------------------------------------------------------------------------
 * Ten stages' legs
 * ----------------------------------------------------------------------------
-* Stage 0 switches at 100 MHz for 20 periods after the settling wait, stage 1
-* conducts throughout and its currents are sensed, stages 2 to 9 idle. The
-* trigger nodes sit 0.5 V from their rails.
+* Stage 0 switches at 100 MHz for 20 periods after the settling wait. Stage 1
+* is split in two, so that both of its halves conduct throughout and their
+* currents are sensed. Stages 2 to 8 hold their inputs low. The trigger
+* nodes sit 0.5 V from their rails.
 
 vtoggle toggle 0 pulse(0 {vdd} {settle} 50p 50p {5n - 50p} 10n 20)
 vsink   sink   0 {vdd - 0.5}
@@ -35,8 +36,8 @@ vsense_sink   sink   sink1   0
 vsense_source source1 source 0
 
 xlegs0  toggle sink    source  vbn vbp vcn vcp selhi selhib vdd 0 stage_legs
-xlegs1  vdd    sink1   idle1   vbn vbp vcn vcp selhi selhib vdd 0 stage_legs
-xlegs1b 0      idle2   source1 vbn vbp vcn vcp selhi selhib vdd 0 stage_legs
+xlegs1_sink   vdd sink1 idle1   vbn vbp vcn vcp selhi selhib vdd 0 stage_legs
+xlegs1_source 0   idle2 source1 vbn vbp vcn vcp selhi selhib vdd 0 stage_legs
 xlegs2  0      sink    source  vbn vbp vcn vcp selhi selhib vdd 0 stage_legs
 xlegs3  0      sink    source  vbn vbp vcn vcp selhi selhib vdd 0 stage_legs
 xlegs4  0      sink    source  vbn vbp vcn vcp selhi selhib vdd 0 stage_legs
