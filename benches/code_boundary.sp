@@ -51,8 +51,8 @@ xcode9 clock_source q9 vdd vdd 0   0   vdd 0 boundary_stage
 * Run
 * ----------------------------------------------------------------------------
 
-.save v(vdd) v(clock_source) v(xcode6.q0) v(xcode6.q1) v(xcode7.q0) v(xcode7.q1)
-.save v(xcode8.q0) v(xcode8.q1) v(xcode9.q0) v(xcode9.q1)
+.save v(vdd) v(clock_source) v(xcode6.q0) v(q6) v(xcode7.q0) v(q7)
+.save v(xcode8.q0) v(q8) v(xcode9.q0) v(q9)
 
 .tran 10p {settle + 4 * period} 0 100p
 
@@ -65,9 +65,9 @@ let half = supply / 2
 meas tran from when v(clock_source)=$&half rise=3
 foreach code 6 7 8 9
   meas tran rise_in when v(xcode{$code}.q0)=$&half rise=1 td=$&from
-  meas tran rise_out when v(xcode{$code}.q1)=$&half rise=1 td=$&from
+  meas tran rise_out when v(q{$code})=$&half rise=1 td=$&from
   meas tran fall_in when v(xcode{$code}.q0)=$&half fall=1 td=$&from
-  meas tran fall_out when v(xcode{$code}.q1)=$&half fall=1 td=$&from
+  meas tran fall_out when v(q{$code})=$&half fall=1 td=$&from
   let rise_ps = 1e12 * (rise_out - rise_in)
   let fall_ps = 1e12 * (fall_out - fall_in)
   echo "code $code rise_ps $&rise_ps fall_ps $&fall_ps"
