@@ -103,10 +103,11 @@ size cascode_p_triode    p  3.2  1     1  "triode, sets the long segment's Vsd"
 # Decoupling
 # ----------------------------------------------------------------------------
 
-# MOS capacitors in fingers of 10 um by 4 um. At code 3 one switching stage
-# moves another's current 0.56 % (sink) and 0.59 % (source), and VBN takes
-# 2.1 us to settle at code 0, slow, -20 C. Twice the capacitance would be
-# needed for 0.3 %, and would about double that settling time.
+# MOS capacitors in fingers of 10 um by 4 um. With these sizes one switching
+# stage moves another's current 0.56 % (sink) and 0.59 % (source) at code 3
+# (review_kickback, tt, schematic), and VBN settles 2.1 us after the supply
+# ramp at code 0, slow, -20 C. About twice the capacitance would be needed
+# for 0.3 %, and it would about double that settling time.
 size decoupling_vbn      n  240  4     24 "960 um2, VBN carries the larger gate of the two sides"
 size decoupling_vbp      p  120  4     12 "480 um2"
 size decoupling_vcn      n  20   4     2  "80 um2, keeps the cascode gate's ripple near 1 mV"
