@@ -12,7 +12,7 @@ lowest_code -- whole line at code 0, 25 MHz, after a stopped clock
 * the kicks of the running legs. Edges are counted from the rising edge that
 * starts the high stop, so the armed trigger nodes must hold through both
 * stops; delays are taken over the last ten cycles.
-.param period=40n settle=4u cycles=60
+.param period=40n settle=2u cycles=60
 
 * supply and clock
 Vdd VDD 0 pwl(0 0 100n {vdd})
@@ -47,8 +47,10 @@ Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
 .save v(VDD) v(xline.vbn) v(xline.vbp) v(xline.q3) v(xline.q4)
 .save v(xline.xarray.sink4) v(xline.xarray.source4) v(xline.xarray.sink_tail4) v(xline.xarray.source_tail4)
 .save v(xline.xarray.xcell4.xa) v(xline.xarray.xcell4.yb)
-.save @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vds] @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vdss]
-.save @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vds] @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vdss]
+.save @n.xline.xarray.xsink_long4.nsg13_lv_nmos[vds] @n.xline.xarray.xsink_long4.nsg13_lv_nmos[vdss]
+.save @n.xline.xarray.xsink_cascode4.nsg13_lv_nmos[vds] @n.xline.xarray.xsink_cascode4.nsg13_lv_nmos[vdss]
+.save @n.xline.xarray.xsource_long4.nsg13_lv_pmos[vds] @n.xline.xarray.xsource_long4.nsg13_lv_pmos[vdss]
+.save @n.xline.xarray.xsource_cascode4.nsg13_lv_pmos[vds] @n.xline.xarray.xsource_cascode4.nsg13_lv_pmos[vdss]
 
 .tran 1n {settle + 2u + (cycles + 2)*period} 0 100p
 
@@ -122,14 +124,22 @@ let source_overshoot_mv = -1000 * source_floor
 let trigger_overshoot_mv = (sink_overshoot_mv + source_overshoot_mv + abs(sink_overshoot_mv - source_overshoot_mv)) / 2
 print sink_overshoot_mv source_overshoot_mv trigger_overshoot_mv
 
-* least leg Vds - Vdsat of stage 4, at the driven nodes' switching point
-meas tran sink_vds find @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vds] at=$&rise_xa
-meas tran sink_vdss find @n.xline.xarray.xsink_leg4.nsg13_lv_nmos[vdss] at=$&rise_xa
-meas tran source_vds find @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vds] at=$&fall_yb
-meas tran source_vdss find @n.xline.xarray.xsource_leg4.nsg13_lv_pmos[vdss] at=$&fall_yb
-let sink_margin = abs(sink_vds) - abs(sink_vdss)
-let source_margin = abs(source_vds) - abs(source_vdss)
-let leg_margin_mv = 500 * (sink_margin + source_margin - abs(sink_margin - source_margin))
+* least Vds - Vdsat of stage 4's long segments and cascodes, at the driven
+* nodes' switching point
+let leg_margin = 1
+foreach device xsink_long4 xsink_cascode4
+  meas tran vds find @n.xline.xarray.{$device}.nsg13_lv_nmos[vds] at=$&rise_xa
+  meas tran vdss find @n.xline.xarray.{$device}.nsg13_lv_nmos[vdss] at=$&rise_xa
+  let margin = abs(vds) - abs(vdss)
+  let leg_margin = (leg_margin + margin - abs(leg_margin - margin)) / 2
+end
+foreach device xsource_long4 xsource_cascode4
+  meas tran vds find @n.xline.xarray.{$device}.nsg13_lv_pmos[vds] at=$&fall_yb
+  meas tran vdss find @n.xline.xarray.{$device}.nsg13_lv_pmos[vdss] at=$&fall_yb
+  let margin = abs(vds) - abs(vdss)
+  let leg_margin = (leg_margin + margin - abs(leg_margin - margin)) / 2
+end
+let leg_margin_mv = 1000 * leg_margin
 print leg_margin_mv
 
 * inputs of the post

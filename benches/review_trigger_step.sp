@@ -9,7 +9,7 @@ review_trigger_step -- trigger-node step after D at three supplies
 * timing
 * A few cycles after the settled bias are enough, because the step is read
 * against the level just before the edge.
-.param period=10n settle=4u cycles=6
+.param period=10n settle=2u cycles=6
 
 * supply and clock
 Vdd VDD 0 pwl(0 0 100n {vdd})
