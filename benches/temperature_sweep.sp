@@ -10,7 +10,7 @@ temperature_sweep -- whole line at code 3, 100 MHz, five temperatures
 * The clock stays low while the bias lines settle after the supply ramp, then
 * runs warm-up cycles until the bias has taken up the load of the running
 * legs; the control section counts them.
-.param period=10n settle=2u cycles=30
+.param period=10n settle=2.5u cycles=40
 
 * supply and clock
 Vdd VDD 0 pwl(0 0 100n {vdd})
@@ -63,7 +63,7 @@ foreach index 1 2 3 4 5
   run
 
   * counting window, the last ten of the cycles
-  let first_edge = 20
+  let first_edge = 30
   let last_edge = first_edge + 10
   let next_edge = first_edge + 1
   let before_last_edge = last_edge - 1
