@@ -1,6 +1,6 @@
-review_trigger_step -- trigger-node step after D at three supplies
+review_trigger_step -- peak trigger-node step after D at three supplies
 * ============================================================================
-* review_trigger_step.sp -- trigger-node step 50 ps after D, code 3
+* review_trigger_step.sp -- peak trigger-node step after D, code 3
 * ============================================================================
 
 .include $ROOT/spice/delay_line.spice
@@ -51,16 +51,18 @@ foreach index 1 2 3
   let half = $value / 2
   meas tran d_rise when v(xline.q3)=$&half rise=5
   meas tran d_fall when v(xline.q3)=$&half fall=5
+  * The step is the largest excursion away from the trip level within
+  * 400 ps of D, read against the level 200 ps before D.
   let before_rise = d_rise - 200e-12
-  let after_rise = d_rise + 50e-12
+  let end_rise = d_rise + 400e-12
   let before_fall = d_fall - 200e-12
-  let after_fall = d_fall + 50e-12
+  let end_fall = d_fall + 400e-12
   meas tran sink_before find v(xline.xarray.sink4) at=$&before_rise
-  meas tran sink_after find v(xline.xarray.sink4) at=$&after_rise
+  meas tran sink_peak max v(xline.xarray.sink4) from=$&before_rise to=$&end_rise
   meas tran source_before find v(xline.xarray.source4) at=$&before_fall
-  meas tran source_after find v(xline.xarray.source4) at=$&after_fall
-  let sink_step = 1000 * (sink_before - sink_after)
-  let source_step = 1000 * (source_after - source_before)
+  meas tran source_peak min v(xline.xarray.source4) from=$&before_fall to=$&end_fall
+  let sink_step = 1000 * (sink_peak - sink_before)
+  let source_step = 1000 * (source_before - source_peak)
   echo sink_step_mv_$label = $&sink_step
   echo source_step_mv_$label = $&source_step
 

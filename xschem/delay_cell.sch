@@ -4,82 +4,148 @@ K {}
 V {}
 S {}
 E {}
-T {delay_cell.sch -- thyristor delay cell with static triggering} -400 -600 0 0 0.4 0.4 {}
-C {ipin.sym} -400 -500 0 0 {name=p1 lab=D}
-C {opin.sym} -400 -460 0 0 {name=p2 lab=Q}
-C {iopin.sym} -400 -420 0 0 {name=p3 lab=SINK}
-C {iopin.sym} -400 -380 0 0 {name=p4 lab=SOURCE}
-C {iopin.sym} -400 -340 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -400 -300 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MNI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=D}
-C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=DB}
-C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VSS}
-T {input inverter, minimum for DB} -60 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 -300 0 0 {name=l5 lab=D}
-C {lab_pin.sym} 420 -270 0 1 {name=l6 lab=DB}
-C {lab_pin.sym} 420 -330 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 420 -300 0 1 {name=l8 lab=VDD}
-T {twice the nMOS for equal edges} 340 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MP1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -300 0 0 {name=l9 lab=SINK}
-C {lab_pin.sym} 820 -270 0 1 {name=l10 lab=XA}
-C {lab_pin.sym} 820 -330 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 820 -300 0 1 {name=l12 lab=VDD}
-T {rising trip, L as the reference Vsg device; gate is most of C_T} 740 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 -300 0 0 {name=l13 lab=XA}
-C {lab_pin.sym} 1220 -330 0 1 {name=l14 lab=SINK}
-C {lab_pin.sym} 1220 -270 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 1220 -300 0 1 {name=l16 lab=VSS}
-T {regeneration, pulls SINK down once XA rises} 1140 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -50 0 0 {name=MPR1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -50 0 0 {name=l17 lab=D}
-C {lab_pin.sym} 20 -20 0 1 {name=l18 lab=SINK}
-C {lab_pin.sym} 20 -80 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 20 -50 0 1 {name=l20 lab=VDD}
-T {precharge of SINK while D is low} -60 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -50 0 0 {name=MNR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -50 0 0 {name=l21 lab=DB}
-C {lab_pin.sym} 420 -80 0 1 {name=l22 lab=XA}
-C {lab_pin.sym} 420 -20 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 420 -50 0 1 {name=l24 lab=VSS}
-T {holds XA low while D is low; small, off at the edge} 340 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -50 0 0 {name=MN1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 -50 0 0 {name=l25 lab=SOURCE}
-C {lab_pin.sym} 820 -80 0 1 {name=l26 lab=YB}
-C {lab_pin.sym} 820 -20 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 820 -50 0 1 {name=l28 lab=VSS}
-T {falling trip, same L as the rising trip} 740 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -50 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 -50 0 0 {name=l29 lab=YB}
-C {lab_pin.sym} 1220 -20 0 1 {name=l30 lab=SOURCE}
-C {lab_pin.sym} 1220 -80 0 1 {name=l31 lab=VDD}
-C {lab_pin.sym} 1220 -50 0 1 {name=l32 lab=VDD}
-T {regeneration, pulls SOURCE up once YB falls} 1140 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 200 0 0 {name=l33 lab=D}
-C {lab_pin.sym} 20 170 0 1 {name=l34 lab=SOURCE}
-C {lab_pin.sym} 20 230 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 20 200 0 1 {name=l36 lab=VSS}
-T {precharge of SOURCE while D is high} -60 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MPR2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 200 0 0 {name=l37 lab=DB}
-C {lab_pin.sym} 420 230 0 1 {name=l38 lab=YB}
-C {lab_pin.sym} 420 170 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 420 200 0 1 {name=l40 lab=VDD}
-T {holds YB high while D is high} 340 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MPQ l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 200 0 0 {name=l41 lab=SINK}
-C {lab_pin.sym} 820 230 0 1 {name=l42 lab=Q}
-C {lab_pin.sym} 820 170 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 820 200 0 1 {name=l44 lab=VDD}
-T {output pull-up, drives the next cell and a restorer} 740 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNQ l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 200 0 0 {name=l45 lab=SOURCE}
-C {lab_pin.sym} 1220 170 0 1 {name=l46 lab=Q}
-C {lab_pin.sym} 1220 230 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 1220 200 0 1 {name=l48 lab=VSS}
-T {output pull-down} 1140 250 0 0 0.2 0.2 {}
+T {delay_cell.sch -- thyristor delay cell with static triggering} -200 -480 0 0 0.4 0.4 {}
+T {input inverter} -80 -420 0 0 0.3 0.3 {}
+T {rising half} 200 -420 0 0 0.3 0.3 {}
+T {falling half} 680 -420 0 0 0.3 0.3 {}
+T {output} 1160 -420 0 0 0.3 0.3 {}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=D}
+C {opin.sym} 1400 0 0 0 {name=p2 lab=Q}
+C {iopin.sym} 1400 120 0 0 {name=p3 lab=SINK}
+C {iopin.sym} 1400 -120 0 0 {name=p4 lab=SOURCE}
+C {iopin.sym} -200 -260 0 1 {name=p5 lab=VDD}
+C {iopin.sym} -200 260 0 1 {name=p6 lab=VSS}
+C {lab_wire.sym} 450 -100 0 0 {name=l1 sig_type=std_logic lab=XA}
+C {lab_wire.sym} 760 100 0 0 {name=l2 sig_type=std_logic lab=YB}
+C {lab_wire.sym} 250 40 0 0 {name=l3 sig_type=std_logic lab=DB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MPR1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -200 0 0 {name=MP1 l=0.3u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 200 0 0 {name=MN2 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MNR1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -200 0 0 {name=MPR2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -200 0 1 {name=MP2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 1 {name=MN1 l=0.3u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 1 {name=MNR2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPQ l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNQ l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {DB drives two hold gates} -120 -370 0 0 0.2 0.2 {}
+T {half the pMOS} -120 300 0 0 0.2 0.2 {}
+T {small overlap on SINK;
+MNR1 has cut MN2 first} 120 -370 0 0 0.2 0.2 {}
+T {trip, L of the reference
+Vsg device; gate is most
+of C_T, two fingers
+halve the XA drain} 300 -370 0 0 0.2 0.2 {}
+T {regenerates SINK;
+small gate keeps XA light} 300 300 0 0 0.2 0.2 {}
+T {beats MP1 at sf and fs,
+so the latch lets go} 480 300 0 0 0.2 0.2 {}
+T {holds YB; MNR2 has
+cut MP2 first} 600 -370 0 0 0.2 0.2 {}
+T {regenerates SOURCE;
+three times MN2 for
+the hole mobility} 780 -370 0 0 0.2 0.2 {}
+T {trip, L of the reference
+Vsg device; wider for a
+faster falling turn-on} 760 300 0 0 0.2 0.2 {}
+T {beats MP2 at sf
+when D rises} 940 300 0 0 0.2 0.2 {}
+T {drives a cell, its leg
+switches and a restorer} 1140 -370 0 0 0.2 0.2 {}
+T {sharp falling edge for
+the next stage} 1140 300 0 0 0.2 0.2 {}
+N -200 -260 20 -260 {lab=VDD}
+N 20 -260 220 -260 {lab=VDD}
+N 220 -260 380 -260 {lab=VDD}
+N 380 -260 700 -260 {lab=VDD}
+N 700 -260 820 -260 {lab=VDD}
+N 820 -260 1220 -260 {lab=VDD}
+N 20 -230 20 -260 {lab=VDD}
+N 20 -200 20 -230 {lab=VDD}
+N 220 -230 220 -260 {lab=VDD}
+N 220 -200 220 -230 {lab=VDD}
+N 380 -230 380 -260 {lab=VDD}
+N 380 -200 380 -230 {lab=VDD}
+N 700 -230 700 -260 {lab=VDD}
+N 700 -200 700 -230 {lab=VDD}
+N 820 -230 820 -260 {lab=VDD}
+N 820 -200 820 -230 {lab=VDD}
+N 1220 -230 1220 -260 {lab=VDD}
+N 1220 -200 1220 -230 {lab=VDD}
+N -200 260 20 260 {lab=VSS}
+N 20 260 380 260 {lab=VSS}
+N 380 260 540 260 {lab=VSS}
+N 540 260 820 260 {lab=VSS}
+N 820 260 980 260 {lab=VSS}
+N 980 260 1220 260 {lab=VSS}
+N 20 230 20 260 {lab=VSS}
+N 20 200 20 230 {lab=VSS}
+N 380 230 380 260 {lab=VSS}
+N 380 200 380 230 {lab=VSS}
+N 540 230 540 260 {lab=VSS}
+N 540 200 540 230 {lab=VSS}
+N 820 230 820 260 {lab=VSS}
+N 820 200 820 230 {lab=VSS}
+N 980 230 980 260 {lab=VSS}
+N 980 200 980 230 {lab=VSS}
+N 1220 230 1220 260 {lab=VSS}
+N 1220 200 1220 230 {lab=VSS}
+N -200 0 -60 0 {lab=D}
+N -60 -200 -60 0 {lab=D}
+N -60 0 -60 200 {lab=D}
+N -60 -200 -20 -200 {lab=D}
+N -60 200 -20 200 {lab=D}
+N -60 0 160 0 {lab=D}
+N 160 0 1040 0 {lab=D}
+N 160 -200 160 0 {lab=D}
+N 160 -200 180 -200 {lab=D}
+N 1040 0 1040 200 {lab=D}
+N 1020 200 1040 200 {lab=D}
+N 20 -170 20 40 {lab=DB}
+N 20 40 20 170 {lab=DB}
+N 20 40 250 40 {lab=DB}
+N 250 40 480 40 {lab=DB}
+N 480 40 640 40 {lab=DB}
+N 480 40 480 200 {lab=DB}
+N 480 200 500 200 {lab=DB}
+N 640 -200 640 40 {lab=DB}
+N 640 -200 660 -200 {lab=DB}
+N 220 -170 280 -170 {lab=SINK}
+N 280 -200 340 -200 {lab=SINK}
+N 280 -200 280 -170 {lab=SINK}
+N 280 -170 280 120 {lab=SINK}
+N 380 170 380 120 {lab=SINK}
+N 280 120 380 120 {lab=SINK}
+N 380 120 1140 120 {lab=SINK}
+N 1140 -200 1140 120 {lab=SINK}
+N 1140 -200 1180 -200 {lab=SINK}
+N 1140 120 1400 120 {lab=SINK}
+N 380 -170 380 -100 {lab=XA}
+N 320 -100 380 -100 {lab=XA}
+N 380 -100 450 -100 {lab=XA}
+N 450 -100 540 -100 {lab=XA}
+N 320 -100 320 200 {lab=XA}
+N 320 200 340 200 {lab=XA}
+N 540 -100 540 170 {lab=XA}
+N 700 -170 700 100 {lab=YB}
+N 700 100 760 100 {lab=YB}
+N 760 100 820 100 {lab=YB}
+N 820 100 880 100 {lab=YB}
+N 820 170 820 100 {lab=YB}
+N 880 -200 880 100 {lab=YB}
+N 860 -200 880 -200 {lab=YB}
+N 820 -170 820 -120 {lab=SOURCE}
+N 820 -120 920 -120 {lab=SOURCE}
+N 920 -120 920 170 {lab=SOURCE}
+N 920 170 920 200 {lab=SOURCE}
+N 860 200 920 200 {lab=SOURCE}
+N 920 170 980 170 {lab=SOURCE}
+N 920 -120 1100 -120 {lab=SOURCE}
+N 1100 -120 1100 200 {lab=SOURCE}
+N 1100 200 1180 200 {lab=SOURCE}
+N 1100 -120 1400 -120 {lab=SOURCE}
+N 1220 -170 1220 0 {lab=Q}
+N 1220 0 1220 170 {lab=Q}
+N 1220 0 1400 0 {lab=Q}
