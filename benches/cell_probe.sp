@@ -163,10 +163,10 @@ foreach index 1 2 3 4
     let delays[1] = out_fall - in_fall
     let delays[2] = end_rise - out_rise
     let delays[3] = end_fall - out_fall
-    if min(delays) <= 0
+    if vecmin(delays) <= 0
       let function = 0
     end
-    if max(delays) >= half_period
+    if vecmax(delays) >= half_period
       let function = 0
     end
     let rise_sum = rise_sum + delays[0]
