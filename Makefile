@@ -10,7 +10,7 @@ CONFIG     := signoff/delay_line.toml
 LEAVES     := current_reference current_dac delay_cell input_receiver edge_restorer
 NETLISTS   := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists array drawn tcltest signoff test run review clean
+.PHONY: all netlists array drawn tcltest signoff test run review crossings clean
 
 all: netlists
 
@@ -37,10 +37,10 @@ drawn:
 
 array:
 	@mkdir -p $(BUILD)/generated
-	tclsh scripts/gen_cell_array.tcl $(BUILD)/generated
+	tclsh scripts/generate_cell_array.tcl $(BUILD)/generated
 	@for name in cell_array stage_legs; do \
 	  cmp -s $(BUILD)/generated/$$name.spice spice/$$name.spice || \
-	    { echo "error: spice/$$name.spice differs from scripts/gen_cell_array.tcl"; exit 1; }; \
+	    { echo "error: spice/$$name.spice differs from scripts/generate_cell_array.tcl"; exit 1; }; \
 	done
 
 # measurement code
@@ -65,15 +65,33 @@ run: netlists
 	@cat $(BUILD)/signoff/delay_line.sim.line_code3/spec/line_code3/tt/post.log
 
 # own review benches, once at tt
-# dac_headroom runs where its row is judged, at the slow corner.
-# The mismatch bench runs with mismatch off at 80, 100 and 125 MHz.
+# dac_headroom runs where its row is judged, at the slow corner, and
+# code_boundary at slow and fast. The mismatch bench runs with mismatch off
+# at 80, 100 and 125 MHz, and supply_noise once without its sine.
 review: netlists
-	for bench in review_trigger_step review_trip_threshold review_kickback; do \
+	for bench in review_trigger_step review_trip_threshold review_kickback step_control cell_probe; do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 	signoff sim $(CONFIG) dac_headroom --corner slow --at temp=-20,105
+	signoff sim $(CONFIG) code_boundary --corner slow
+	signoff sim $(CONFIG) code_boundary --corner fast
 	for period in 12.5n 10n 8n; do \
 	  signoff sim $(CONFIG) mismatch --corner tt --samples 0 --at period=$$period || exit 1; \
+	done
+	signoff sim $(CONFIG) supply_noise --corner tt --at ripple=0
+
+# crossings of the ranges, once
+# The shortest bench of each block at the crossings of review/crossings.toml.
+CROSSINGS := slow_hot fast_cold fast_hot_low slow_bcs fast_wcs
+crossings: netlists
+	for corner in $(CROSSINGS); do \
+	  for bench in reference_startup reference_headroom reference_loop dac_headroom cell_probe; do \
+	    signoff sim review/crossings.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+	for corner in sf fs; do \
+	  signoff sim review/crossings.toml cell_probe --corner $$corner || exit 1; \
+	  signoff sim review/crossings.toml full_code --corner $$corner || exit 1; \
 	done
 
 clean:

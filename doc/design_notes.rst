@@ -1,189 +1,367 @@
 .. ============================================================================
-.. design_notes.rst -- design failures met on the first cut, cause and fix
+.. design_notes.rst -- design failures, their causes and fixes
 .. ============================================================================
 
 Delay Line Design Notes
 =======================
 
-1. Scope
---------
+Each note is a failure met while the line was built, with what caused it and
+what mended it. Every figure names its bench and corner. All runs are on the
+schematic netlist (leaf schematics netlisted by xschem, SPICE above them,
+estimated wire loads); no layout exists yet. Section 5 keeps the rows that
+are still open, with the attempts made on each.
 
-Each note below is a failure met while the first cut of the line was built,
-with its cause and its fix. Every figure names its bench and corner. All runs
-are on the schematic netlist (leaf schematics netlisted by xschem, SPICE above
-them, estimated wire loads); no layout exists yet. Section 5 keeps the rows
-that are still open, with the attempts made on each.
-
-2. Bias and reference
+1. Bias and Reference
 ---------------------
 
-2.1 Code 0 read 1.25 ns before the bias had settled
-    Cause: the first benches started the clock shortly after the supply
-    ramp, before VBN and VBP had charged their MOS decoupling (ten time
-    constants are about 4.3 us at code 0), so the legs ran far above one
-    unit current and lowest_code printed 1.25 ns a stage. Fix: every line
-    bench holds the clock still for 3 us (full code) or 4 us after the ramp
-    and withholds its figures when the bias drifts more than 0.1 % over the
+1.1 Code 0 read short before the bias had settled
+    The first benches started the clock shortly after the supply ramp,
+    before VBN and VBP had charged their MOS decoupling, so the legs ran far
+    above one unit current and lowest_code printed 1.25 ns a stage. Every
+    line bench now holds the clock still until the bias has settled and
+    withholds its figures when the bias drifts more than 0.1 % over the
     window.
 
-2.2 Bias drift after the clock starts at code 0
-    Cause: when the clock starts, every stage's legs switch once a cycle and
-    each takes channel charge from VBN. At code 0 the lines moved about 3 mV
-    (1.2 % of the unit current) and recovered with a time constant near
-    300 ns, longer than the window the bench first used. Fix: lowest_code
-    counts edges from the stopped clock onward but takes its delays over the
-    last ten of 60 cycles, when the drift printed by the bench is inside
-    0.1 %.
+1.2 Bias drift after the clock starts at code 0
+    When the clock starts, every stage's legs switch once a cycle and take
+    channel charge from VBN. At code 0 the first cut's lines moved about
+    3 mV (1.2 % of the unit current) and recovered with a time constant near
+    300 ns. lowest_code counts edges from the stopped clock onward but takes
+    its delays over the last ten of 60 cycles.
 
-2.3 Reference start-up too slow at the slow corner
-    Cause: both start-up paths were followers that stack an nMOS and a pMOS
-    threshold, more than 1.08 V at ss, -20 C. Shorter followers passed
-    reference_startup, which read its currents 10 us after the ramp, but in
-    the whole line at slow the reference left its zero state only after
-    about 2.8 us, so the DAC was still charging when full_code started its
-    clock at 3 us and the line lost 160 edges. Fix: each loop has an
-    injector with a single threshold (MSU5 pulls vp down, MSU6 pulls vg
-    down), switched by an inverter that senses vn or vo (MSU1 to MSU4). In
-    a run by hand of the reference and the DAC alone at slow, the core runs
-    within 1 us and VBN and VBP settle within 2 us. reference_startup now
-    reads 2 us after the ramp; the earlier design fails it at slow, and the
-    present one passes at tt, slow and fast.
+1.3 Reference start-up too slow at the slow corner
+    Both start-up paths were first followers that stack an nMOS and a pMOS
+    threshold, more than 1.08 V at ss, -20 C. In the whole line at slow the
+    reference left its zero state only after about 2.8 us, and full_code
+    lost 160 edges. Each loop now has an injector with a single threshold
+    (MSU5 pulls vp down, MSU6 pulls vg down), switched by an inverter that
+    senses vn or vo (MSU1 to MSU4).
 
-2.4 Compensation capacitor
-    Cause: about 3 pF of cap_cmim beside the amplifier would have taken
-    roughly eight times the area of a gate-oxide capacitor. Fix: the
-    compensation is an nMOS capacitor (MC1, 16/16 um, two fingers) held in
-    inversion. reference_loop prints a phase margin of 67.2, 69.1 and 69.8
-    degrees at tt, slow and fast.
+1.4 Compensation capacitor
+    About 3 pF of cap_cmim beside the amplifier would have taken roughly
+    eight times the area of a gate-oxide capacitor, so the compensation is
+    an nMOS capacitor (MC1, 16/16 um, two fingers) held in inversion.
+    reference_loop prints 67.2, 69.1 and 69.8 degrees at tt, slow and fast.
 
-2.5 Wide single-finger devices
-    Cause: wide devices drawn as one finger did not behave as the same
-    device split into fingers, so masters and legs of different finger
-    counts did not track. Fix: wide devices are split with ng, and each
-    master has the geometry of the leg it feeds.
+1.5 Wide single-finger devices
+    Wide devices drawn as one finger did not behave as the same device split
+    into fingers, so masters and legs of different finger counts did not
+    track. Wide devices are split with ng, and each master has the finger
+    width of the leg it feeds.
 
-3. DAC and legs
+1.6 Reference drawn as a label grid
+    The reference was drawn as a grid of devices joined by net labels, which
+    hid its loops. It is now drawn with wires, one group per loop; its
+    netlist is unchanged line for line, and reference_startup (started = 1)
+    and reference_loop (67.2 degrees) print the same figures at tt.
+
+2. DAC and Legs
 ---------------
 
-3.1 Direct mirror error at full code
-    Cause: the first DAC mirrored IREF straight into its binary branches,
-    whose drains sat at different Vds, so the summed current did not follow
-    (n + 1) units. Fix: the DAC is cascoded, with one always-on unit and five
-    binary branches summed into the master sink and source.
+2.1 Direct mirror error at full code
+    The first DAC mirrored IREF straight into its binary branches, whose
+    drains sat at different Vds, so the summed current did not follow
+    (n + 1) units. The DAC is cascoded, with one always-on unit and five
+    binary branches summed into the masters.
 
-3.2 Leakage of switched-off branches
-    Cause: an off branch still leaked into the bias lines when hot. Fix: the
-    branch gates are switched by 1 um long devices and held off, and the
-    source node of each off branch is parked at its rail so that it draws
-    nothing from VBP or VBN.
+2.2 Leakage of switched-off branches
+    An off branch still leaked into the bias lines when hot. The branch
+    gates are switched by 1 um long devices and held off, and the source
+    node of each off branch is parked at its rail.
 
-3.3 Master replica
-    Cause: the master sink and source copied the legs but not their
-    rail-end switches, so a running leg saw a different source voltage from
-    its master. Fix: each master has a replica switch held on in series.
+2.3 Leg channel refill at full code
+    A single long leg (8/1.5 um sink) forms its channel partly from its
+    drain each time its rail-end switch closes. At code 31, tt, this pushed
+    the sink trigger node 352 mV above VDD (full_code, tt) and cost about
+    100 ps of ramp, so code 31 at slow read 445 and 499 ps against 400 ps.
+    Each side now has two segments behind the one rail-end switch, a long
+    one under a cascode for codes 0 to 7 and a short one (8/0.3 um n,
+    12/0.2 um p) for codes 8 to 31, each selected by a static switch in its
+    source. Both gates stay on the bias line, so no gate charge is switched
+    at an edge and a deselected segment cannot leak onto the trigger node.
 
-3.4 Source leg slowed the falling edge
-    Cause: a 24/1 um source leg put so much drain capacitance on the falling
-    trigger node that the falling half ran well behind the rising half at
-    code 3. Fix: the source leg is 12/0.5 um in two fingers, which
-    still holds 0.3 V of saturation voltage at code 31, slow.
+2.4 Leg drain-induced barrier lowering at low codes
+    A weakly inverted leg at Vds 0.6 V carried 3.21 uA against its master's
+    2.54 uA at 0.25 V, so code 0 ran short and code 3 moved with the supply.
+    The long segment sits under a cascode, and its master is cascoded the
+    same way, so leg and master see the same drain voltage. In a DC probe at
+    code 3, tt, the leg currents move 2.1 % (sink) and 1.9 % (source) from
+    1.08 to 1.32 V.
 
-4. Simulation
+2.5 Cascode bias that moved with temperature
+    A triode device set the first VCN, and its drop rose about 110 mV from
+    -20 to 105 C as the mobility fell. That put the sink master's cascode 66
+    to 79 mV into triode at code 7, slow, 105 C. VCN now comes from a diode
+    over rppd, fed by the unit, code bits 0 to 2 and four fixed units, whose
+    drop barely moves with temperature. dac_headroom reads 13.8 mV at -20 C
+    and 2.0 mV at 105 C (slow). The window is narrow by construction: at
+    code 7, slow, 105 C, VBN less the saturation voltages of cascode and long
+    segment leaves about 6 mV for both margins, and a wider master cascode
+    made its own margin worse, so master and leg cascodes stay identical.
+
+2.6 Master headroom at code 31
+    With the first master source and its replica switch, dac_headroom read
+    -108 mV at slow, 105 C, code 31, taken from an ideal 10 uA IREF. The
+    bench now runs the DAC from current_reference with real legs, and the
+    DAC units run at half density; NCASCODE is fed from PG so that it boosts
+    with the units. Every DAC device is in saturation at slow.
+
+2.7 Settling of the bias lines
+    With half-current long masters and 960 um2 on VBN, VBN needed 3.4 us to
+    settle at code 0, slow. For codes 0 to 7 half of the pMOS input is now
+    switched off, which doubles every unit, so the long masters copy their
+    legs one to one and their gm doubles where the settling is slowest. NG
+    and PG were each charged by one small current and took about 0.4 us to
+    slew at start-up; NG is now fed from four units and PG from two input
+    copies. After a 100 ns ramp the last bias line enters 0.1 % at 2.09 us
+    (code 0, slow, -20 C), 1.58 us (code 3, slow) and 1.56 us (code 0,
+    fast, 105 C); the reference alone needs 1.28 us at slow. Every line
+    bench holds its clock for 2 us.
+
+2.8 Decoupling against kickback
+    The first cut carried 2560 um2 on VBN and 3200 um2 on VBP, which made
+    every line bench wait 3 to 4 us while an ideal bias changed the code-31
+    stage delay by 1 ps. The decoupling is now 960, 480, 80 and 80 um2 on
+    VBN, VBP, VCN and VCP. One switching stage moves another's current
+    0.56 % (sink) and 0.59 % (source) at code 3, tt, and 0.28 % at code 0
+    (review_kickback). The kick falls more slowly than 1/C (3.2, 0.65 and
+    0.56 % with 40, 480 and 960 um2 on VBN), so 0.3 % would take about twice
+    the capacitance and twice the settling time; that trade is open.
+
+2.9 Gain step at the segment boundary
+    The short master is made of two series pairs of half-leg fingers, so
+    that its mismatch cannot reverse the step from code 7 to code 8. It
+    carries 25 to 46 % less than two legs at code 8 and 9 to 19 % less at
+    code 31, so the step at 7 to 8 is -36 to -54 % (code_boundary, slow and
+    fast) instead of the nominal -11 %. The delay stays monotonic with a
+    wide margin, but the two segments differ in gain, and part of the
+    full-code figure rests on it (the sink legs carry 1.09 times the nominal
+    current at slow, code 31).
+
+3. Delay Cell
 -------------
 
-4.1 Time step too small
-    Cause: the dummy stage that loads Q8 had its trigger nodes tied to the
-    rails, so its regenerating nodes floated whenever Q8 was high, and
-    lowest_code stopped with a time step too small, reported on CLK, each
-    time stage 8 flipped. A 20 fF clock route, rshunt, gmin and a lower
-    integration order did not help. Fix: the dummy is a full ninth stage with
-    its own legs and trigger nodes, so Q8 drives exactly the load of Q1 to Q7
-    and no node floats.
+3.1 Falling edge against the supply
+    In cell_probe (one cell between a driving and a load cell, with the
+    two-segment legs and a fixed 2.5 uA unit) the first cell's falling edge
+    moved -7.4 % at tt and -11.5 % at slow from 1.08 to 1.32 V at code 3.
+    Most of the cell's own share was the flip: MP2 at 1/0.13 um pulled
+    SOURCE up slowly, so the output edge followed the pMOS overdrive. MP2
+    is now 3 um, MNQ 3 um, MPQ 4 um (each in two fingers) and MN1 1.5 um,
+    which gives -4.8 % at tt, -7.4 % at slow and -3.7 % at fast. MP2 at 4
+    and 5 um gave -6.5 to -7.0 % at slow but added 12 to 31 ps to the
+    falling code-31 delay. The falling edge is still over 4 % at tt and slow
+    (section 5).
 
-    The same stop then came later in the run, 2 to 23 ns after a clock edge
-    while a stage flipped: in lowest_code at tt and fast, in line_code3 at
-    tt and 125 MHz, and in supply_sweep and temperature_sweep at fast. One
-    run each was tried on a failing case. On lowest_code at tt, trapezoidal
-    integration and vntol = 10 uV still stopped, while a 250 ps maximum step
-    and abstol = 100 pA each ran through. On line_code3 at tt, maxord = 2
-    still stopped, while abstol = 100 pA, reltol = 1e-3 and the KLU solver
-    ran through. On lowest_code at fast with both the 250 ps step and
-    abstol = 100 pA, itl4 = 100 and reltol = 1e-3 still stopped, while KLU
-    and trtol = 1 ran through to 5.1 us.
+3.2 Precharge feed-through
+    The feed-through of the precharge devices pushes each trigger node away
+    from its trip level by an amount that grows with VDD, so it lengthens
+    the ramp at 1.32 V and offsets part of the negative slope, not adds to
+    it. Half-size dummies driven by DB flattened the SINK step to 12 to
+    13 mV but moved the code-3 delay -4.5 % (rise) and -8.1 % (fall) over
+    the supply range at tt, so they were not kept.
 
-    Every bench now runs with KLU and abstol = 100 pA, and lowest_code and
-    mismatch hold the step to 250 ps; line_code3 keeps 500 ps, with which
-    its tt run completes. This is not a fix. Each probe ran one case over a
-    short span, and the sign-off run with these settings still stopped in
-    lowest_code at fast (-20, 27 and 105 C), supply_sweep at every corner,
-    temperature_sweep at fast, supply_noise at tt and mismatch sample 9,
-    once with the trouble reported on the reference's vg node. The cause is
-    not found; the rows without a figure stand in signoff/pending. Looser
-    tolerances (reltol = 5e-3, vntol = 50 uV, rshunt = 1e11) are suggested
-    for such stops in the IHP Open PDK thread "SG13G2_IOPad ngspice
-    transient trouble with diode instance" and are not tried yet; the thread
-    "Transient simulation converges on one computer but not on another"
-    reports that such stops can differ from machine to machine.
+3.3 Dead time and junction capacitance of the legs
+    At code 3, tt, the trigger node stays within 20 mV of its precharge
+    level for 420 to 460 ps after D while the long segment's cascode node
+    settles, and this dead time shortens by about 23 ps over the supply
+    range. The ramp itself shortens by 10 ps (rise) and 24 ps (fall),
+    because the drain junctions on the trigger node lose capacitance as VDD
+    rises. Together these are about -2.5 to -3 % an edge, and they come from
+    the legs rather than the cell.
 
-4.2 Loop variables in ngspice sweeps
-    Cause: a control variable named run_index did not expand inside a list
-    index, and "1p08" as a label was read as a number. The sweep benches
-    then ran one supply three times. Fix: the loops use index and labels such
-    as v108.
+3.4 Driven nodes beyond the rails
+    XA falls about 0.35 V below VSS and YB rises 0.20 to 0.25 V above VDD at
+    code 31 at every corner. Halving MNR1 moved XA's minimum by only 15 mV,
+    so the excursion comes from the gate-drain capacitance of the trip and
+    regeneration devices dragging the 3 to 6 fF driven node along with the
+    ramp, not from the reset devices.
 
-4.3 Sign-off run time
-    The whole sign-off run took 47 to 56 minutes on 8 cores, against the 30
-    of the plan. The 250 ps step and the 4 us of stopped clock make each line run
-    longer than planned, and the sweeps run their supplies and temperatures
-    in sequence in one deck, so temperature_sweep at tt and slow passed the
-    30-minute limit of a run.
+3.5 Ratioed reset
+    When D fell, MPR1 fought MN2 and MNR1 (0.3/0.13 um) fought MP1, so the
+    reset depended on the nMOS/pMOS ratio that the skewed corners move.
+    MNR1 is now 0.6 um, so it overpowers MP1 and releases MN2 before MPR1
+    lifts SINK, and MNR2 is 2 um, so it overpowers MP2 when D rises.
+    cell_probe passes every edge at sf and fs (27 C, and 1.08 V, -20 C) on
+    code 31 and on code 3 at the three supplies.
 
-5. Open rows and attempts
+3.6 Trip-device drain-induced barrier lowering
+    review_trip_threshold at tt moves the nMOS trip level 4.67 mV (1.64 %)
+    and the pMOS level 1.43 mV (0.36 %) from 1.08 to 1.32 V. A DC sweep of
+    a 1 um nMOS at 1 uA gave 1.67 % at L = 0.3 um, 1.54 % at 0.8 um and
+    1.15 % at 2 um at tt, and 3.23 % at 0.3 um against 1.71 % at 2 um at ff,
+    105 C. No trip length that keeps the turn-on short meets the 1 % aim,
+    so the trip devices and the reference's Vsg device stay at 0.3 um.
+
+3.7 Cell drawn as a label grid
+    The cell was drawn as a grid of devices joined by net labels. It is now
+    drawn with wires: the input inverter at the left, the rising and falling
+    halves side by side with their precharge and hold devices beside the
+    nodes they reset, and the output stage at the right.
+
+3.8 A function check that could not fail
+    cell_probe first checked its edges with min() and max(), which the
+    ngspice control language does not have, so every function flag read 1
+    without checking anything. vecmin and vecmax replaced them before any
+    figure above was taken.
+
+4. Simulation and Benches
 -------------------------
 
-5.1 Supply sensitivity at code 3
-    The limit is 4 %. The legs are short enough to hold 0.3 V of saturation
-    voltage at code 31, slow, and at code 3 they run in weak inversion, where
-    drain-induced barrier lowering raises the leg current by about 12 % from
-    1.08 to 1.32 V. In a probe of one cell with its legs, ideal bias and
-    ideal masters at tt (not kept as a bench), the delay moved -5.7 %
-    (rising) and -5.9 % (falling) over the range. The larger
-    feed-through of the precharge devices at the high supply offsets part of
-    it.
+4.1 Time step too small at a stage flip
+    The first sign-off runs stopped on a too small time step in lowest_code
+    at fast, supply_sweep at every corner, supply_noise at tt,
+    temperature_sweep at fast and mismatch sample 9. Every stop fell on a
+    stage flip 150 to 350 ns after the clock started. There a Newton
+    iterate of the kit's PSP models ends on a NaN, and ngspice-45 retries
+    from that NaN with ever smaller steps instead of returning to the last
+    accepted point, until the step reaches its minimum. The node named in
+    the message (CLK while the clock is low, the reference's vg while it is
+    high) plays no part, which is why the earlier probes of clock routes,
+    gmin, KLU, abstol and integration order moved the stop without
+    removing it. Every bench now runs at reltol = 1e-5 (abstol 100 pA, gear,
+    KLU) and every line bench holds its step to 100 ps. This lowers the odds
+    of the stop and does not remove its cause. The separate mismatch deck
+    and the 250 ps steps of lowest_code and mismatch are gone; mismatch runs
+    the code-3 deck. At reltol = 1e-4 every stage delay read 0.6 to 1.5 %
+    low. The bench step_control runs the code-3 line at the 100 ps step and
+    again at 50 ps with abstol 1 pA and prints the largest difference of any
+    stage and edge (section 4.7 gives its result).
 
-    Attempt 1, same probe: sink leg 4/3 um and source leg 6/1 um gave 3.4
-    and 4.3 %. Attempt 2, same probe: sink leg 2/3 um and source leg
-    3/1.5 um gave 2.3 and 4.2 %.
-    Both raise VBN to 0.85 to 1.11 V at code 31, which leaves no headroom on
-    the trigger node and breaks the full-code delay. The first-cut legs stay;
-    the row needs a leg that is long at code 3 and short at code 31, for
-    example a code-switched pair of legs per stage.
+4.2 Loop variables in ngspice sweeps
+    A control variable named run_index did not expand inside a list index,
+    and "1p08" as a label was read as a number, so the sweep benches first
+    ran one supply three times. The loops use index and labels such as v108.
+    A file name built as window_$label.txt reads the variable "label.txt",
+    so names are written window_{$label}.txt.
 
-5.2 Delay range
-    The first cut spans a ratio of about 8 from code 0 to code 31 at tt
-    where equation 1 with K near 3.9 ns predicts about 18. At code 0 the ramp
-    is 1.9 ns (rising) and 2.4 ns (falling) against 3.9 ns in the budget
-    (lowest_code, tt), and at code 31 it is 227 ps against 122 ps (full_code,
-    tt). At code 31 each leg must
-    refill its channel before it delivers its current. At code 0 the unit
-    current or the trigger-node capacitance must differ from the budget, and
-    the two are not yet measured apart. The full-code and code-0 rows are
-    open in signoff/pending.
+4.3 Temperature sweep at one temperature
+    temperature_sweep set each temperature before reset, which restores the
+    deck's temperature, so all five runs at tt ran at 27 C and printed
+    1199.7 and 985.0 ps and a drift of 0.000 %, which would have passed the
+    row. The temperature is now set after reset, each run reads the
+    simulator's temperature back through a source that follows temper and
+    writes it beside its taps, and the post-processing fails a run whose
+    temperature (or supply, in supply_sweep) is not the one it was set to,
+    and any two runs of a sweep with identical delays on both edges. Tests
+    line_post-4.5 to 4.9 show each failure. supply_sweep and
+    review_trigger_step set the supply with alterparam before reset, which
+    is the order in which it takes effect.
 
-5.3 Trip threshold of the nMOS trip device
-    review_trip_threshold at tt moves the nMOS trip level 5.0 mV (1.67 %) from
-    1.08 to 1.32 V with MN1 at L = 0.3 um, over the 1 % aim of the budget. The
-    pMOS trip device moves 1.49 mV (0.38 %).
+4.4 Test runner counted a broken file as passed
+    tests/all.tcl reported Total 1, Passed 1, Failed 0 and exited 0 for a
+    test file that stopped while it loaded, because tcltest counts only the
+    tests it reached. The runner now counts the tests written in every file,
+    fails when fewer ran, and fails on every "Test file error" line. The
+    planted case broken_test_file leaves a line that reads an unset variable
+    between two tests; on that copy the runner prints that 28 of the 49
+    written tests ran and exits 1.
 
-5.4 Precharge feed-through on the trigger nodes
-    review_trigger_step at tt shows the trigger nodes stepping away from the
-    trip level 50 ps after D by 57 to 107 mV (sink) and 60 to 85 mV (source)
-    from 1.08 to 1.32 V. The step comes from the gate overlap of the precharge
-    devices MPR1 and MNR2 and grows with the supply, by 49 mV (sink) and
-    25 mV (source) over the range, 12.5 % and 8.3 % of the swing to the trip
-    level, so the ramp grows with the supply.
+4.5 Start-up judged against the supply
+    reference_startup picked its nominal currents from the supply, so a run
+    at the fast process and 1.08 V would have been judged against the slow
+    corner's currents. The bench now compares each run with the 10 ns ramp
+    of the same TRIM code (core current, PTAT to core and IREF to core
+    within 1 %) and holds that run to windows that fit every corner: core 5
+    to 15 uA, PTAT to core 0.08 to 0.6, IREF to core 0.8 to 1.6. At tt it
+    prints a core of 8.97 uA, ratios of 0.232 and 1.134 and 16 of 16 runs
+    started. The planted fault reference_injector_on_vn puts the drain of
+    the PTAT loop's injector on vn, the net it senses, a slip of one label;
+    the loop then stays off and the bench prints started = 0 at tt.
 
-5.5 DAC headroom at 105 C
-    dac_headroom at the slow process and 1.08 V prints a least saturation
-    margin of 26.7 mV at -20 C and -108.3 mV at 105 C at code 31. The own row
-    dac_headroom is open in signoff/pending.
+4.6 Margins read at the wrong moment
+    full_code and lowest_code read the legs' Vds - Vdsat and split ramp from
+    turn-on when the trigger node was 0.4 V from its rail, which overstated
+    the leg margin. Both benches now split the stage at the driven node: the
+    ramp ends when XA (YB) has left its rail by a tenth of the supply, the
+    turn-on when it crosses half the supply, and the flip when the output
+    does. The leg margin and the trigger-node level are read at the driven
+    node's switching point, and the peak excursion of each trigger node
+    beyond its rail is printed. On the first cut at tt this reads a leg
+    margin of 43 mV and a sink overshoot of 352 mV (full_code, tt,
+    schematic). With the two-segment legs and the redrawn cell full_code
+    reads 14 mV at slow, -20 C and -24 mV at slow, 105 C: the short segment
+    leaves saturation only once regeneration has pulled the trigger node
+    down, after the ramp that sets the delay. lowest_code reads -18 to
+    -25 mV on the long segment and its cascode for the same reason.
+
+4.7 Control case for the step
+    step_control runs the code-3 line at tt twice in one deck, at the 100 ps
+    step and at 50 ps with abstol 1 pA, and prints the largest difference of
+    any stage and edge. On the final netlist the run did not finish within the session that
+    built it, so no figure is given; the agreement within 0.1 % measured on
+    the first cut with this remedy is the only one so far (step_control in
+    signoff/pending).
+
+4.8 Sign-off run time
+    The whole sign-off run of .ci/run took 91 minutes on 8 cores against the
+    30 minutes aimed at. The second leg segment, its select switch and
+    cascode, the dummy and load stages and the larger DAC made each time
+    point about twice as costly as in the first cut, and the 100 ps step
+    holds for the whole run. A code-3 point of the sweeps takes about 16
+    minutes under the full load, so temperature_sweep, which runs its five
+    temperatures in sequence, sets the length of the run; its limit and
+    supply_sweep's are raised to 90 minutes and lowest_code's to 60. The
+    30-minute aim is open in signoff/pending (ci_time).
+
+5. Open Rows and Attempts
+-------------------------
+
+5.1 Code 0 at the fast corner
+    The row asks for 4 ns or more at fast, -20 and 105 C. Three leg and cell
+    forms were tried, each in the whole line (lowest_code, fast, schematic):
+
+    * single long legs, first cell: 1.84 ns at 105 C and 2.20 ns at -20 C;
+    * two-segment legs, first cell: 2787 ps at 105 C and 3313 ps at -20 C;
+    * two-segment legs, redrawn cell: 3840.6 ps at -20 C and 3178.0 ps at 105 C.
+
+    Code 31 at slow is 363.7 and 366.4 ps (full_code, slow, -20 and 105 C), so the range from code 0 at fast to code
+    31 at slow is 8.7 against 10. The falling half sets the minimum.
+    The slope code is still 2 and has not been chosen from a corner sweep,
+    and the turn-on and flip at code 31 are 50 to 75 ps at slow, so the
+    remaining levers are the slope trim (code 0 falls with temperature at
+    fast) and K per edge; a capacitor switched onto the trigger node is
+    ruled out.
+
+5.2 Supply sensitivity at code 3
+    The row asks for 4 % or less on each edge at every corner. Attempts,
+    all at code 3:
+
+    * single legs in a one-cell probe (first cut): -5.7 % rising and
+      -5.9 % falling at tt; 4/3 um and 6/1 um legs gave 3.4 and 4.3 %,
+      2/3 um and 3/1.5 um legs 2.3 and 4.2 %, but broke the full-code
+      headroom;
+    * two-segment legs, first cell (supply_sweep, tt): -4.41 % rising,
+      -6.92 % falling;
+    * two-segment legs, redrawn cell: 5.65 % at tt (rising 4.37, falling 5.65) and 5.68 % at slow (rising 4.62, falling 5.68); no figure at fast, where the bias drifted 0.157 % over the window at 1.08 V and the figures were withheld.
+
+    The rising edge's share from the legs (dead time while the long
+    segment settles and the drain junctions of the trigger node) is about
+    -2.5 to -3 % an edge (section 3.3). The deliberate supply slope of
+    I_unit in the reference is not built yet.
+
+5.3 Power at 250 MHz, code 31
+    The first cut drew 0.877 mW at tt. The two-segment legs with the first
+    cell drew 0.953 mW, and with the redrawn cell, whose output and
+    regeneration devices are two to three times wider, 1.041 mW (full_code,
+    tt) against 1.0 mW. The bias tree takes 0.216 mW at tt, code 31, of
+    which the VCN and VCP replicas take about 30 uW; switching them off
+    above code 7 and narrowing the output stage again are the next steps.
+
+5.4 Stage sigma at code 3
+    The row asks for 3 % or less in each of ten fixed seeds. The first cut
+    gave 1.24 to 2.23 %. The two-segment legs with the redrawn cell give
+    1.78 to 3.41 % over the ten seeds (mismatch, tt), and seed 8 misses at 3.41 %. The random
+    part is near the budget's 1.5 %; the rest is the systematic spread
+    along the line that shows with mismatch off (stage_spread in
+    signoff/pending), which must be found and removed first.
+
+5.5 Temperature drift without a figure
+    The row was met on the first cut (3.49, 3.14 and 3.65 % at tt, slow and
+    fast, with the simulator remedy). In the sign-off run of the final
+    netlist VBN still drifts 0.137 % (tt), 0.132 % (slow) and 0.148 % (fast) over the counted window at 105 C,
+    so temperature_sweep withholds its figures at every corner. The drift
+    of the bias grows with temperature (0.04 % at -20 C, 0.09 % at 60 C)
+    and is a slow tail of VBN after the 2.5 us hold. Read with that drift,
+    the sweep gives 3.92 % at tt, 3.05 % at slow and 4.47 % at fast, the falling edge worse in each (rising 0.37, 0.71 and 1.24 %), so the falling half's slope (falling_slope) would still miss 4 % at fast. The hold or the warm-up at code 3 must grow, or the tail must be
+    found in the DAC.

@@ -5,13 +5,18 @@
 Delay Line Design Review
 ========================
 
-1. Findings
------------
-
 The plan was reviewed before design by working concrete cases through it at
-the worst corner. The table below keeps each failing case with its severity,
-the fix taken into the first cut and the run that covers it. Results are from
-the schematic netlist; section 3 lists what was run and what was not.
+the worst corner, the first cut was reviewed from its netlists, benches and
+sign-off logs, and the changed plan was read again against the measured
+figures. Each finding is kept below with its severity, the fix taken or the
+reason for none, and the run that covers it. Results are from the schematic
+netlist; section 6 lists what was run and what was not.
+
+1. Review of the Plan
+---------------------
+
+The findings of the first review and their results are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -28,89 +33,95 @@ the schematic netlist; section 3 lists what was run and what was not.
        and route capacitance.
      - high
      - Switch at the rail end of each leg, so the leg drain is part of the
-       trigger node.
-     - review_trigger_step, tt: the charge-sharing step toward the trip is
-       gone. A feed-through step of the precharge devices away from the trip
-       remains, 57 to 107 mV (sink) and 60 to 85 mV (source) from 1.08 to
-       1.32 V; open, see the design notes.
+       trigger node; with two segments both sit behind the one switch.
+     - review_trigger_step, tt (first cut): the charge-sharing step toward
+       the trip is gone. The precharge feed-through steps the trigger nodes
+       away from the trip by 108 to 117 mV (sink) and 90 to 104 mV (source)
+       from 1.08 to 1.32 V (redrawn cell, first-cut legs); supply_sweep in
+       section 3 (N6).
    * - R2
      - One leg over a 32:1 current range either loses headroom at code 31,
        slow, or matches poorly at code 3.
      - high
-     - Uncascoded legs, 8/1.5 um sink and 12/0.5 um source, sized for 0.3 V
-       of saturation voltage at code 31, slow.
-     - full_code and lowest_code print the least leg Vds - Vdsat: 337 mV
-       at slow, 105 C, code 31. mismatch with ten seeds at tt: 1.32 to
-       2.28 % in nine samples, the tenth stopped in ngspice.
+     - Two segments per side: a long cascoded one for codes 0 to 7, a short
+       one for codes 8 to 31.
+     - full_code, slow: 363.7 ps (-20 C) and 366.4 ps (105 C) against
+       400 ps, met. The least leg Vds - Vdsat at the driven node's
+       switching point is 14 mV (-20 C) and -24 mV (105 C): the short
+       segment leaves saturation only once regeneration has taken the
+       trigger node. mismatch, tt: 1.78 to 3.41 % over ten seeds, seed 8 over 3 %.
    * - R3
      - Drain-induced barrier lowering of minimum-length trip devices moves
        the trip level with supply.
      - high
-     - Trip devices at L = 0.3 um, the same length as the reference's Vgs
-       device.
-     - review_trip_threshold, tt: pMOS trip moves 1.49 mV (0.38 %) and nMOS
-       trip 5.0 mV (1.67 %) from 1.08 to 1.32 V; the nMOS side is over the
-       1 % aim and open.
+     - Trip devices at L = 0.3 um, the length of the reference's Vgs
+       device; a longer length was tried and does not reach 1 %.
+     - review_trip_threshold, tt: the pMOS trip moves 1.43 mV (0.36 %) and
+       the nMOS trip 4.67 mV (1.64 %) from 1.08 to 1.32 V. An nMOS of 2 um
+       length still moves 1.15 % (DC sweep). The nMOS side stays over the
+       1 % aim; open in signoff/pending (trip_threshold_nmos).
    * - R4
      - A self-biased Vgs-over-R reference does not fit 1.08 V at ss, -20 C.
      - high
      - An amplifier forces the pMOS Vsg across rppd, with long-channel
        inputs.
-     - reference_headroom at slow, each TRIM code; reference_loop at every
-       corner.
+     - reference_headroom, slow: 20.5 mV, met. Crossings (section 5): 8.5 mV at
+       ss, 105 C, 1.08 V, the least of all.
    * - R5
      - Start-up and stability figures that pass a dead or half-started
        reference, and a phase margin taken on a loop that never crosses
        unity.
      - high
-     - started = 1 only when every loop current settles within 1 % and
-       inside its window after every ramp and the dip; phase margin on the
-       amplifier loop, PTAT loop gain printed apart.
-     - reference_startup, read 2 us after each ramp: 16 of 16 runs started
-       at tt, slow and fast; the planted fault reference_no_startup prints
-       started = 0 at tt and slow. reference_loop: 67.2, 69.1 and 69.8 degrees at tt, slow, fast;
-       PTAT loop gain 0.46.
+     - started = 1 only when every run agrees within 1 % with the 10 ns
+       ramp of its TRIM code in core current and in the ratios PTAT to core
+       and IREF to core, and that run lies in windows that hold at every
+       corner; phase margin on the amplifier loop, PTAT loop gain printed
+       apart.
+     - reference_startup: started = 1 at tt, slow and fast, 16 of 16 runs each. The planted fault
+       reference_injector_on_vn (the PTAT injector's drain on vn) prints
+       started = 0 at tt. reference_loop: 67.2, 69.1 and 69.8 degrees at tt, slow and fast; PTAT loop gain 0.46.
    * - R6
      - The turn-on term grows as I^(-2/3) and was taken as small and fixed.
      - medium
-     - Budget rebuilt from the three terms of equation 1 per code and
-       corner (error_budget.rst).
-     - full_code and lowest_code print ramp, turn-on and flip apart
-       (error_budget.rst, section 3); the code-31 ramp is 227 ps at tt
-       against 122 ps from equation 1.
+     - Budget rebuilt from the measured terms per code and corner
+       (error_budget.rst).
+     - full_code and lowest_code print ramp, turn-on and flip apart at the
+       driven node (error_budget.rst, section 2).
    * - R7
      - Warm-up shorter than bias settling reads code 0 long and mismatch
        high.
      - medium
-     - 4 us of stopped clock after the supply ramp, warm-up cycles, bias
-       drift printed and figures withheld above 0.1 %.
-     - Every line bench prints its drift and withholds above 0.1 %. mismatch
-       with mismatch off at tt prints a stage sigma of 0.85 % (80 MHz),
-       0.87 % (100 MHz) and 0.81 % (125 MHz) against 0.2 %. Stage 1,
-       driven by the receiver and not by a cell, reads about 30 ps
-       (2.5 %) longer on the rising edge than stages 2 to 8 (line_code3,
-       tt). Open.
+     - The clock is held for 2 us (2.5 us at code 3) after the supply ramp,
+       which the measured settling of 2.09 us (code 0, slow) sets; bias drift
+       printed and figures withheld above 0.1 %.
+     - Every line bench prints its drift (up to 0.157 % in the sign-off run,
+       which withheld supply_sweep at fast and temperature_sweep). Stage sigma with mismatch off was not rerun on the final cut;
+       from the supply_sweep taps of the two-segment legs with the first
+       cell it was 1.13 % (rise) and 2.84 % (fall) at tt against 0.2 %, with
+       the falling delay falling steadily from stage 3 to stage 8. Open in
+       signoff/pending (stage_spread).
    * - R8
      - Kickback of switching legs onto VBN and VBP.
      - medium
-     - MOS decoupling of 2560 um2 on VBN and 3200 um2 on VBP.
-     - mismatch with mismatch off at tt: VBN and VBP ripple 2.04 and
-       1.13 mV at 80 MHz, 0.95 and 0.44 mV at 100 MHz, 1.37 and 0.89 mV at
-       125 MHz, against 1 mV; stage spread as in R7. Open.
+     - MOS decoupling of 960 um2 on VBN, 480 um2 on VBP and 80 um2 on VCN
+       and VCP, sized from the measured kick and the settling it costs.
+     - review_kickback: one stage moves another's current 0.56 % (sink) and
+       0.59 % (source) at code 3, tt, against 0.3 %, and 0.28 % at code 0;
+       ripple 0.75 to 1.25 mV at code 3, tt, and up to 7.4 mV on VBP at
+       code 0 (lowest_code). Open in signoff/pending (bias_kickback).
    * - R9
      - Armed trigger nodes leak away while the clock is stopped.
      - medium
      - Every armed trigger node is held by a conducting leg or precharge
        device in both clock states.
      - lowest_code stops the clock 1 us high and 1 us low before its
-       counted window: 0 edge errors at tt and slow; no figure at fast
-       (ngspice stopped), open.
+       counted window: 0 edge errors at tt, slow and fast (-20 and 105 C).
 
-2. Second review
+2. Second Review
 ----------------
 
-A second reading of the plan raised four more cases. Each was run on the
-shortest bench that shows it.
+A second reading of the plan raised four more cases, listed in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -125,40 +136,244 @@ shortest bench that shows it.
      - At code 31 a switched leg must refill its channel before it delivers
        its current, which adds delay beyond the ramp of the budget.
      - high
-     - None yet. The channel refill is now counted in the budget from the
-       simulated ramp.
-     - full_code, tt: ramp 227 ps against 122 ps from equation 1; open in
-       signoff/pending with the full-code row.
+     - Short segment for codes 8 to 31 (N1).
+     - full_code, slow: trigger-node excursion 36 mV (-20 C) and 29 mV
+       (105 C) against 352 mV at tt with the first cut; stage delay 363.7
+       and 366.4 ps, met.
    * - S2
      - The cascoded DAC has little headroom under the master source at code
        31 at the slow process and 1.08 V.
      - high
-     - Source legs lowered to 12/0.5 um for a smaller saturation voltage;
-       own row dac_headroom prints the DAC's least saturation margin.
-     - dac_headroom, slow: 26.7 mV at -20 C, -108.3 mV at 105 C; open.
+     - DAC units at half density, VCN from a diode over rppd, NCASCODE fed
+       from PG; the own row dac_headroom prints the least margin.
+     - dac_headroom, slow, from current_reference: 13.8 mV (-20 C) and
+       2.0 mV (105 C), met with little to spare.
    * - S3
      - Decoupling for 0.3 % kickback makes the bias settle far slower than
        the plan's 1 to 2 us.
      - medium
-     - Decoupling and settling taken from one set of figures: 4 us of
-       stopped clock at every code, and the CI time counted with it.
-     - lowest_code prints the drift after the clock starts; the all-stage
-       kick at code 0 is 1.2 % and recovers with about 300 ns, so delays are
-       taken after 50 cycles.
+     - Decoupling cut to 960 and 480 um2 on VBN and VBP, and the DAC's
+       units doubled at codes 0 to 7 for a faster master; the kick target is
+       traded for the settling (R8).
+     - Settling to 0.1 % after the ramp: 2.09 us at code 0, slow, 1.58 us at
+       code 3, slow (whole line, clock held, probe).
    * - S4
      - A mean over eight stages hides a single stage outside the delay
        limits, and Q8 drives a smaller load than the other outputs.
      - medium
      - full_code and lowest_code print the largest and smallest delay of
-       any stage and edge, averaged over clock cycles; a full dummy stage
+       any stage and edge, averaged over clock cycles; a full load stage
        loads Q8.
      - tests/line_post.test covers the per-stage worst in both orders.
 
-3. Runs
+3. Review of the First Cut
+--------------------------
+
+The first cut (every block as transistors, every bench in place) was reviewed
+from its netlists, benches, tests and sign-off logs and from single-stage
+probes. Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, result
+   * - N1
+     - Leg channel refill pushes the trigger node 324 mV past its rail at
+       code 31 and costs most of the full-code miss (445 and 499 ps at
+       slow).
+     - high
+     - Two segments per side behind one rail-end switch, the short one
+       (8/0.3 um n, 12/0.2 um p) for codes 8 to 31.
+     - full_code, slow: 363.7 ps (-20 C), 366.4 ps (105 C), met; trigger
+       excursion 36 and 29 mV.
+   * - N2
+     - A weakly inverted leg's DIBL makes code 0 short and moves code 3 by
+       6.5 to 10 % over the supply.
+     - high
+     - Long segment cascoded, its master cascoded the same way, cascode
+       bias from a replica.
+     - DC probe, code 3, tt: leg current moves 2.1 % (sink) and 1.9 %
+       (source) over 1.08 to 1.32 V. supply_sweep: 5.65 % at tt (rising 4.37, falling 5.65) and 5.68 % at slow (rising 4.62, falling 5.68); no figure at fast, where the bias drifted 0.157 % over the window at 1.08 V and the figures were withheld.
+   * - N3
+     - Range: code 0 at fast is less than ten times code 31 at slow.
+     - high
+     - Short segment and faster cell at code 31; slope code not yet chosen
+       from a corner sweep.
+     - lowest_code at fast: 3840.6 ps (-20 C) and 3178.0 ps (105 C); with 366.4 ps at slow the ratio is
+       8.7. Open in signoff/pending (delay_lowest_code).
+   * - N4
+     - The temperature sweep never changed temperature.
+     - high
+     - Temperature set after reset, read back from the simulator and
+       written beside the taps; identical runs and a wrong temperature fail
+       the post.
+     - temperature_sweep reads back -20, 0, 27, 60 and 105 C in every run at every corner. Tests line_post-4.5 to 4.9.
+   * - N5
+     - Simulator stops on a NaN at a stage flip left six rows without a
+       figure.
+     - high
+     - reltol 1e-5 and a 100 ps maximum step in every line bench; one deck
+       for line_code3 and mismatch.
+     - No run of the sign-off stopped on the simulator; supply_sweep at fast and temperature_sweep lack figures for bias drift, not for a stop. step_control on the final netlist did not finish in time.
+   * - N6
+     - The falling edge moves -4.1 to -6.8 % over the supply range.
+     - high
+     - MP2, MN1, MPQ and MNQ enlarged for a faster flip and output; the
+       feed-through is left in, because it offsets the slope.
+     - cell_probe, code 3: falling edge -4.78 % (tt), -7.44 % (slow),
+       -3.74 % (fast); rising -2.8 to -3.8 %. supply_sweep: 5.65 % at tt (rising 4.37, falling 5.65) and 5.68 % at slow (rising 4.62, falling 5.68); no figure at fast, where the bias drifted 0.157 % over the window at 1.08 V and the figures were withheld. Open.
+   * - N7
+     - Ratioed reset depends on the nMOS/pMOS ratio.
+     - medium
+     - MNR1 0.6 um and MNR2 2 um, so each hold device wins.
+     - cell_probe at sf and fs, 27 C and 1.08 V, -20 C: every edge passes
+       on code 31 and code 3. full_code at sf and fs on the line was not run.
+   * - N8
+     - Stage 1, driven by the receiver, reads 30 ps long.
+     - medium
+     - A dummy stage drives stage 1.
+     - The first stage is no longer the outlier (supply_sweep taps, tt), but
+       a gradient along the falling edge remains (R7).
+   * - N9
+     - dac_headroom used an ideal 10 uA IREF between two blocks.
+     - medium
+     - dac_headroom and review_kickback run from current_reference; masters
+       switch geometry with the legs at 7/8, from one size table.
+     - dac_headroom, slow: 13.8 and 2.0 mV, met.
+   * - N10
+     - The Tcl runner counts a broken test file as passed.
+     - medium
+     - The runner counts the tests written and fails on a test-file error.
+     - Planted case broken_test_file ([[fault]], command tclsh
+       tests/all.tcl): 28 of 49 tests ran, exit 1.
+   * - N11
+     - Decoupling makes every bench wait 3 to 4 us and CI passes 30
+       minutes.
+     - medium
+     - Decoupling cut, bench settling 2 to 2.5 us, code-0 bench cut to 30
+       cycles.
+     - .ci/run: 91 minutes on 8 cores, over the 30 minutes; the netlist grew
+       with the second segment and the dummy stage. Open in signoff/pending
+       (ci_time).
+   * - N12
+     - Margins and the ramp split were read 0.4 V from the rail.
+     - low
+     - Split and margins at the driven node's switching point.
+     - full_code and lowest_code print them; power at every corner:
+       1.041 mW at tt, 0.848 and 0.864 mW at slow (-20 and 105 C), 1.271 mW at fast.
+
+4. Review of the Changed Plan
+-----------------------------
+
+The plan changed after the first cut (two leg segments, cascoded long
+segment, dummy stage, smaller decoupling) and was read again against the
+measured figures. Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, result
+   * - N13
+     - With TAP0 on D0, TAP0 to TAP1 spans two cells.
+     - high
+     - TAP0 is buffered from the dummy's output Q0.
+     - full_code, slow: 363.7 ps, a single stage.
+   * - N14
+     - The full-code budget does not follow from the code-0 budget.
+     - high
+     - K set by the full-code row; code 0 at fast follows and is the row
+       left pending.
+     - full_code, slow, met; lowest_code, fast: 3840.6 ps (-20 C) and 3178.0 ps (105 C), pending.
+   * - N15
+     - The supply budget does not close on the probe.
+     - high
+     - A deliberate supply slope of I_unit in the reference is not built
+       yet; the falling edge's slope differs by corner (-3.7 to -7.4 % in
+       cell_probe), so one slope cannot cancel it at every corner.
+     - supply_sweep: 5.65 % at tt (rising 4.37, falling 5.65) and 5.68 % at slow (rising 4.62, falling 5.68); no figure at fast, where the bias drifted 0.157 % over the window at 1.08 V and the figures were withheld. Open.
+   * - N16
+     - Power of the bias tree and the tenth cell.
+     - medium
+     - Masters at half the leg current above code 7.
+     - full_code: 1.041 mW at tt, 0.848 and 0.864 mW at slow (-20 and 105 C), 1.271 mW at fast. The power row is missed at tt; open in
+       signoff/pending.
+   * - N17
+     - A gate-selected segment lets gate charge set its current and leaks
+       when deselected.
+     - high
+     - Segments selected by static switches in their sources; gates on
+       the bias lines.
+     - lowest_code at fast, 105 C, 0 edge errors; code_boundary: step at
+       7 to 8 of -41 % (rise) and -36 % (fall) at slow, -54 and -44 % at
+       fast, monotonic.
+   * - N18
+     - The falling half trips on the nMOS threshold, which the reference
+       does not follow.
+     - medium
+     - Not built: the slope code stays 2 and no nMOS-tracking source exists
+       yet.
+     - temperature_sweep, read with the bias still drifting: falling edge 3.92 % (tt), 3.05 % (slow), 4.47 % (fast), rising 0.37 to 1.24 %. Open in signoff/pending
+       (falling_slope).
+
+5. Crossings
+------------
+
+The shortest bench of each block was run once, outside sign-off, at the
+crossings of the specification's ranges (review/crossings.toml, run with
+signoff sim). The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner (process, supply, temperature, passives)
+     - Bench, result
+   * - slow and hot
+     - ss, 1.08 V, 105 C, wcs
+     - reference_startup started = 1; reference_headroom 8.5 mV;
+       reference_loop 74.2 deg
+   * - fast and cold
+     - ff, 1.32 V, -20 C, bcs
+     - reference_startup started = 1; reference_headroom 43.4 mV;
+       reference_loop 61.4 deg
+   * - fast and hot at low supply
+     - ff, 1.08 V, 105 C, bcs
+     - reference_startup started = 1; reference_headroom 11.1 mV;
+       reference_loop 72.8 deg
+   * - passives against transistors
+     - ss, 1.08 V, -20 C, bcs
+     - reference_startup started = 1; reference_headroom 27.2 mV;
+       reference_loop 70.4 deg
+   * - passives against transistors
+     - ff, 1.32 V, 105 C, wcs
+     - reference_startup started = 1; reference_headroom 10.6 mV;
+       reference_loop 68.8 deg
+   * - skewed process
+     - sf and fs, 1.20 V and 1.08 V, 27 C and -20 C
+     - cell_probe (two-segment legs, bench bias): every edge passes on
+       code 31 and on code 3 at three supplies; code 31 at 1.08 V, -20 C
+       reads 371.8 / 498.6 ps (sf) and 386.1 / 488.8 ps (fs), rise / fall
+
+The reference benches ran on the first-cut reference, which is unchanged
+but for its drawing. dac_headroom, cell_probe at the five crossings of the
+ranges, and full_code at sf and fs on the whole line were not run; they
+stand in signoff/pending (crossings).
+
+6. Runs
 -------
 
-The runs behind the results above are listed in the following table. All are
-schematic netlists.
+The runs behind the results above are listed in the following table. All
+are schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -166,21 +381,30 @@ schematic netlists.
    * - Bench
      - Corner
      - Run
-   * - review_trigger_step
-     - tt
-     - once, 1.08, 1.20 and 1.32 V
-   * - review_trip_threshold
-     - tt
-     - once, Vds 1.08 and 1.32 V
-   * - mismatch, --samples 0
-     - tt
-     - once at 80, 100 and 125 MHz
-   * - full_code, lowest_code, mismatch
+   * - full_code, lowest_code, supply_sweep, temperature_sweep, mismatch,
+       supply_noise, reference_headroom, reference_startup, reference_loop,
+       dac_headroom
      - every corner of their rows
-     - sign-off run
-   * - reference_startup, reference_loop
-     - tt, slow, fast
-     - sign-off run
-   * - dac_headroom
-     - slow
-     - -20 and 105 C
+     - sign-off run of .ci/run on the final netlist
+   * - review_trigger_step, review_trip_threshold
+     - tt
+     - once, redrawn cell with the first cut's single legs
+   * - review_kickback
+     - tt, slow, fast (code 3); tt, slow (codes 0 and 31)
+     - once, two-segment legs
+   * - code_boundary
+     - slow, fast
+     - once, two-segment legs, first cell
+   * - cell_probe
+     - tt, slow, fast, sf, fs; sf and fs at 1.08 V, -20 C
+     - once, redrawn cell
+   * - step_control
+     - tt
+     - started once, did not finish within the session
+   * - reference_startup, reference_headroom, reference_loop
+     - the five crossings of section 5
+     - once, make crossings (reference part)
+
+Not run on the final netlist: mismatch with mismatch off at 80, 100 and
+125 MHz, supply_noise without its sine, review_kickback and code_boundary
+with the redrawn cell, and the crossings of the line benches.

@@ -13,148 +13,106 @@ al., "A Low-Voltage, Low-Power CMOS Delay Element" (Sections II and III)::
 
     t_stage = C_T * V_trip / I  +  (6 * C2 * C_T^2 * V_T2 / (kappa1 * I^2))^(1/3)  +  dt
 
-The first term is the ramp of the trigger node by one threshold, the second is
-the turn-on of the trip device and dt is the flip of the thyristor pair. With
-I = (n + 1) * I_unit for code n, the ramp is K / (n + 1), where
-K = C_T * V_trip / I_unit, and the turn-on scales as (n + 1)^(-2/3).
+The first term is the ramp of the trigger node by one threshold, the second
+is the turn-on of the trip device and dt is the flip of the thyristor pair.
+With I = (n + 1) * I_unit for code n, the ramp is K / (n + 1), where
+K = C_T * V_trip / I_unit, and the turn-on scales as (n + 1)^(-2/3). Codes 0
+to 7 run on the long, cascoded leg segment and codes 8 to 31 on the short
+one, so K has one value below the segment boundary and another above it.
 
-The budget takes K = 3.9 ns at tt (C_T near 20 fF, V_trip near 0.45 V,
-I_unit near 2.3 uA). K moves by +17 % at the slow corner and -15 % at the fast
-corner, because rppd, the junctions and the wire loads move together and only
-the gate oxide moves against them. The turn-on term is 1.11 ns at code 0, tt,
-and moves with K^(2/3). The flip is taken as 50 ps at tt, 60 ps at slow and
-40 ps at fast.
+The line benches split a stage at its driven node (XA for the rising half,
+YB for the falling half). The ramp runs from the input crossing half the
+supply until the driven node has left its rail by a tenth of the supply, the
+turn-on until it crosses half the supply, and the flip until the output
+does. The trip device already conducts below its threshold, so this ramp
+carries the slow start of the turn-on, and the turn-on it prints is the
+fast part alone.
 
-2. Terms by Code and Corner
----------------------------
+2. Measured Terms
+-----------------
 
-The following table gives the three terms at 27 C, evaluated by hand from
-section 1. All values are in ps.
+The terms below were measured on stage 4 of the whole line by full_code
+(code 31, 250 MHz) and lowest_code (code 0, 25 MHz) in the sign-off run of
+the two-segment legs and the redrawn cell, schematic netlist. The stage
+delay is the largest (code 31) or smallest (code 0) mean delay of any stage
+and edge over the ten counted cycles. All values are in ps.
 
-====== ====== ====== ======= ====== ======
-Corner Code   Ramp   Turn-on Flip   Total
-====== ====== ====== ======= ====== ======
-tt     0      3900   1110    50     5060
-tt     3      975    441     50     1466
-tt     31     122    110     50     282
-slow   0      4563   1232    60     5855
-slow   3      1141   489     60     1690
-slow   31     143    122     60     325
-fast   0      3315   996     40     4351
-fast   3      829    395     40     1264
-fast   31     104    99      40     242
-====== ====== ====== ======= ====== ======
+====== =========== ==== ========= ============ ========= ========= ============ ========= ===========
+Bench  Corner      Code Rise ramp Rise turn-on Rise flip Fall ramp Fall turn-on Fall flip Stage delay
+====== =========== ==== ========= ============ ========= ========= ============ ========= ===========
+full   tt          31   225       30           8         217       35           39        301.4 max
+full   slow, -20 C 31   271       29           20        273       33           52        363.7 max
+full   slow, 105 C 31   274       34           11        274       40           46        366.4 max
+full   fast        31   188       35           -2        177       41           26        256.7 max
+lowest tt          0    4104      498          122       3838      523          100       4316.0 min
+lowest slow        0    4875      432          279       4832      524          237       5317.2 min
+lowest fast, -20 C 0    3721      468          55        3456      424          56        3840.6 min
+lowest fast, 105 C 0    3221      506          25        2755      423          49        3178.0 min
+====== =========== ==== ========= ============ ========= ========= ============ ========= ===========
 
-At -20 and 105 C the budget holds each term to its 27 C value within its
-temperature allocation of section 4 (ramp 1.0 %, turn-on 1.2 %, flip 0.5 %
-of the code-3 delay), because the slope trim sets the reference current to
-follow C_T * V_trip. The simulated terms at the ends of the range are in
-section 3.
+A negative flip means that the output crossed half the supply before the
+driven node did: the output pMOS is driven by the trigger node itself, so at
+the fast corner the output can switch while XA is still rising.
 
-3. Simulated Terms
-------------------
+The code-0 delay is set by the ramp, which is 85 to 92 % of the stage at
+every corner. At code 31 the ramp is still three quarters of the stage,
+because the short segment's channel charge and the drain junctions on the
+trigger node are part of C_T; turn-on and flip together are 50 to 75 ps at
+slow. The peak excursion of a trigger node beyond its rail is 29 to 36 mV at
+code 31, slow, against 352 mV with the first cut's single long leg.
 
-The terms were measured on stage 4 of the whole line, schematic netlist, by
-full_code (code 31, 250 MHz) and lowest_code (code 0, 25 MHz) in the
-sign-off run. The ramp runs from the input crossing half the supply to the
-trigger node reaching the trip level, the turn-on from there to the driven
-node crossing half the supply, and the flip from there to the output
-crossing half the supply. The stage delay is the largest mean delay of any
-stage and edge. lowest_code has no figure at fast (doc/design_notes.rst,
-section 4.1). All values are in ps.
-
-======= ======= ==== ============ ============= ============ ============= ===========
-Bench   Corner  Code Rise ramp    Rise turn-on  Fall ramp    Fall turn-on  Stage delay
-======= ======= ==== ============ ============= ============ ============= ===========
-full    tt      31   227          139           171          75            382
-full    slow    31   254          158           202          93            445
-full    slow    31   305          165           217          90            499
-        105 C
-full    fast    31   217          121           155          60            347
-lowest  tt      0    1901         843           2428         39            2912
-lowest  slow    0    2094         1329          2518         693           3704
-======= ======= ==== ============ ============= ============ ============= ===========
-
-The flip is 3 to 31 ps on the rising edge and 46 to 87 ps on the falling edge
-at code 31, and 104 to 271 ps at code 0. The least Vds - Vdsat of the local
-legs at their trip point is 337 mV (full_code, slow, 105 C) and 578 mV
-(lowest_code, slow).
-
-4. Split of Each Limit
+3. Split of Each Limit
 ----------------------
 
-Each row of the specification is split into the terms below. The sizes of the
-blocks follow from these allocations.
+Each row of the specification is split into the terms below. The sizes of
+the blocks follow from these allocations, and the last column gives the
+measured figure and its run.
 
-============================ ========= ==================================================
-Row                          Limit     Allocation
-============================ ========= ==================================================
-Full-code delay, slow        400 ps    ramp 143, turn-on 130, flip 60, extracted wiring
-                                       30, margin 37
-Code-0 delay, fast           4 ns      ramp 3.3 ns, turn-on 0.9 ns or more, margin 5 %
-Supply, 1.08 to 1.32 V       4 %       trip-device DIBL 1.0, turn-on and flip 1.0, local
-                                       legs 0.7, reference 0.5, charge sharing 0.3,
-                                       margin 0.5
-Temperature, -20 to 105 C    4 %       ramp after trim 1.0, turn-on after trim 1.2, flip
-                                       0.5, mirrors 0.3, margin 1.0
-Stage sigma, code 3          3 %       local leg 1.1, trip Vt 0.7, turn-on 0.4, C_T 0.3,
-                                       layout 0.5, bias kickback 0.3; 1.5 % RSS
-Supply noise, 7 MHz          2 % p-p   static slope 0.8, bias coupling 0.4, receiver 0.1,
-                                       margin 0.7
-Power, 250 MHz, full code    1.0 mW    bias tree 0.19, cells 0.25, restorers and loads
-                                       0.07, receiver 0.05, margin 0.44
-Model against transistors    5 %       three-term fit 1.5, block to line composition 2.0,
-                                       margin 1.5
-============================ ========= ==================================================
+============================ ========= ============================================== ==========================================
+Row                          Limit     Allocation                                     Measured (schematic)
+============================ ========= ============================================== ==========================================
+Full-code delay, slow        400 ps    ramp and turn-on 300, flip 30, input 10,       363.7 ps (-20 C), 366.4 ps (105 C),
+                                       extracted wiring 30, margin 30                 full_code; met
+Code-0 delay, fast           4 ns      ramp 3.4 ns, turn-on 0.5 ns, flip 0.1 ns,      3840.6 ps (-20 C), 3178.0 ps (105 C),
+                                       drift of code 0 within 6 %                     lowest_code; missed
+Supply, 1.08 to 1.32 V       4 %       per edge: trip-device DIBL 0.5, turn-on and    5.65 % (tt), 5.68 % (slow), falling edge
+                                       flip 1.0, feed-through 0.5, legs 0.5,          worse, supply_sweep; no figure at fast;
+                                       reference 0.5, margin 1.0                      missed
+Temperature, -20 to 105 C    4 %       ramp after trim 1.0, turn-on after trim 1.2,   no figure (bias drift); 3.92, 3.05 and
+                                       flip 0.5, mirrors 0.3, margin 1.0              4.47 % read with the drift; missed
+Stage sigma, code 3          3 %       local leg 1.1, trip Vt 0.7, turn-on 0.4,       1.78 to 3.41 %, mismatch, ten seeds;
+                                       C_T 0.3, layout 0.5, bias kickback 0.3         missed in seed 8
+Supply noise, 7 MHz          2 % p-p   static slope 0.8, bias coupling 0.4,           2.665 %, supply_noise, tt; missed
+                                       receiver 0.1, margin 0.7
+Power, 250 MHz, full code    1.0 mW    bias tree 0.22, ten cells 0.55, restorers      1.041 mW at tt, full_code; missed
+                                       and loads 0.10, receiver 0.05, margin 0.08
+Model against transistors    5 %       three-term fit 1.5, block to line              not built
+                                       composition 2.0, margin 1.5
+============================ ========= ============================================== ==========================================
 
-The rows follow from section 2 as below.
-
-* Full-code delay: 325 ps of the three terms at slow plus 30 ps of wiring
-  leaves 45 ps under 400 ps.
-* Code-0 delay: 4351 ps at fast is 8.8 % above 4 ns.
-* Supply: the ramp depends on VDD only through the trip device's DIBL and the
-  legs' output conductance, because the trigger node swings by one threshold
-  from its rail. The turn-on and flip terms scale with the overdrive of the
-  trip device and take the next share.
-* Temperature: the trim sets the reference slope so that the ramp follows
-  C_T * V_trip; the turn-on term keeps its own slope and takes the largest
-  share.
-* Stage sigma: the local leg is sized for 1.1 % at code 3 (about 40 um2 of
-  sink gate and 13 um2 of source gate) and the trip device for 3 mV (about
-  0.5 um2).
-* Power: CV^2f of the cells, restorers and tap loads at 250 MHz, plus the
-  static current of the reference and the DAC at code 31.
-
-5. Where the Simulations Disagree
+4. Where the Simulations Disagree
 ---------------------------------
 
-The first cut departs from the budget in five ways, each shown by the runs
-of section 3.
+The line departs from the budget in the following ways, each shown by the
+runs named.
 
-* The full-code ramp is 227 ps at tt against 122 ps. When a rail-end switch
-  opens, the leg's source floats up and its channel empties, and every edge
-  must refill it before the leg delivers its current. The ramp term at code
-  31 must therefore carry the channel refill, and the full-code row misses
-  400 ps at slow by 45 to 99 ps.
-* The code-0 ramp is 1.9 to 2.4 ns against 3.9 ns at tt. The feed-through
-  of the precharge devices moves the trigger node away from the trip level
-  (review_trigger_step), which lengthens the ramp, so the unit current or
-  the trigger-node capacitance must differ from the budget; the two are not
-  yet measured apart. The code-0 delay at tt is 2.6 to 2.9 ns, so the range
-  from code 0 to code 31 is about 8 where equation 1 gives 18.
-* The turn-on term is not symmetric. The nMOS trip device of the falling half
-  turns on in 39 ps at code 0, tt, against 843 ps for the pMOS trip device
-  of the rising half. The cause is not yet split out.
-* The legs are 8/1.5 um (sink) and 12/0.5 um (source), 12 and 6 um2 of gate
-  against 40 and 13 um2 in the budget. Legs of budget area cannot reach 0.3 V
-  of saturation voltage at code 31 within the trigger-node headroom at slow
-  (doc/design_notes.rst, section 5.1), so the mismatch share of the local
-  leg is larger than 1.1 %. The mismatch bench at tt gives 1.32 to 2.28 %
-  in nine of ten samples, still under the 3 % row.
-* The supply share of the local legs is larger than 0.7 %. In weak inversion
-  at code 3 the legs' drain-induced barrier lowering moves their current by
-  about 12 % over 1.08 to 1.32 V.
-
-The allocations of section 4 stand as targets. The blocks are to be resized
-against them once the leg is split into a long device for low codes and a
-short one for high codes.
+* The code-0 delay at fast is 3.18 to 3.84 ns against 4 ns, while code 31
+  at slow meets 400 ps with 34 ps to spare, so the range is 8.7 against the
+  10 that the two rows need together. Code 0 at fast falls 17 % from -20 to
+  105 C, where the budget allows 6 %, because the slope code 2 trims the
+  code-3 drift of the rising edge and the falling half trips on the nMOS
+  threshold, which the reference does not follow.
+* The falling edge is the shorter one at code 0 and the longer one at code
+  31, so K per edge is not yet set apart: the falling half's ramp is 15 %
+  shorter than the rising half's at code 0, fast.
+* The falling edge moves more with the supply than its 4 % share. The
+  dead time of the long segment and the drain junctions on the trigger node
+  take about 2.5 to 3 % an edge, against 1.0 % allowed for legs and
+  feed-through together (doc/design_notes.rst, section 3.3).
+* The stages are not alike along the line: the falling delay falls from
+  stage 3 to stage 8 with mismatch off (1.13 % rising and 2.84 % falling
+  stage sigma at tt with the first cell), against the 0.3 % kept for bias
+  kickback. The cause is not yet split out; a shorter high pulse at the
+  later stages, which leaves the long segment's internal nodes less time to
+  recover, is the first suspect.
+* Power is 1.041 mW at tt against 1.0 mW, and 1.271 mW at fast.
