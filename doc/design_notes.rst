@@ -288,8 +288,8 @@ are still open, with the attempts made on each.
 4.7 Control case for the step
     step_control runs the code-3 line at tt twice in one deck, at the 100 ps
     step and at 50 ps with abstol 1 pA, and prints the largest difference of
-    any stage and edge. On the final netlist the run did not finish within the session that
-    built it, so no figure is given; the agreement within 0.1 % measured on
+    any stage and edge. On the final netlist the run was started once and had not finished
+    when these notes were written, so no figure is given; the agreement within 0.1 % measured on
     the first cut with this remedy is the only one so far (step_control in
     signoff/pending).
 

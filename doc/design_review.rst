@@ -219,7 +219,7 @@ probes. Its findings are listed in the following table.
      - high
      - reltol 1e-5 and a 100 ps maximum step in every line bench; one deck
        for line_code3 and mismatch.
-     - No run of the sign-off stopped on the simulator; supply_sweep at fast and temperature_sweep lack figures for bias drift, not for a stop. step_control on the final netlist did not finish in time.
+     - No run of the sign-off stopped on the simulator; supply_sweep at fast and temperature_sweep lack figures for bias drift, not for a stop. step_control on the final netlist has no figure yet.
    * - N6
      - The falling edge moves -4.1 to -6.8 % over the supply range.
      - high
@@ -400,7 +400,7 @@ are schematic netlists.
      - once, redrawn cell
    * - step_control
      - tt
-     - started once, did not finish within the session
+     - started once, not finished
    * - reference_startup, reference_headroom, reference_loop
      - the five crossings of section 5
      - once, make crossings (reference part)
