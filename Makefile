@@ -69,7 +69,7 @@ run: netlists
 # code_boundary at slow and fast. The mismatch bench runs with mismatch off
 # at 80, 100 and 125 MHz, and supply_noise once without its sine.
 review: netlists
-	for bench in review_trigger_step review_trip_threshold review_kickback step_control cell_probe; do \
+	for bench in review_trigger_step review_trip_threshold review_kickback reference_slopes step_control cell_probe; do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 	signoff sim $(CONFIG) dac_headroom --corner slow --at temp=-20,105

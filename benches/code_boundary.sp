@@ -22,7 +22,7 @@ vclock clock_source 0 pulse(0 {vdd} {settle} 50p 50p {period/2 - 50p} {period})
 
 .subckt boundary_stage clock_source q1 vdd code0 code1 code2 code3 code4
 rsource clock_source d0 50
-xreference 0 vdd iref vdd 0 current_reference
+xreference vdd 0 iref vdd 0 current_reference
 xdac iref code0 code1 code2 code3 code4 vbn vbp vcn vcp selhi selhib vdd 0 current_dac
 xcell0 d0 q0 sink0 source0 vdd 0 delay_cell
 xlegs0 d0 sink0 source0 vbn vbp vcn vcp selhi selhib vdd 0 stage_legs

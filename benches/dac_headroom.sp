@@ -10,13 +10,13 @@
 * ----------------------------------------------------------------------------
 * Supply, references and codes
 * ----------------------------------------------------------------------------
-* Each code has its own reference and DAC, slope code 2 as in the line.
+* Each code has its own reference and DAC, slope code 1 as in the line.
 
 vsup    vdd    0      pwl(0 0 100n {vdd})
 
-xreference31 0 vdd iref31 vdd 0 current_reference
+xreference31 vdd 0 iref31 vdd 0 current_reference
 xdac31  iref31 vdd vdd vdd vdd vdd vbn31 vbp31 vcn31 vcp31 selhi31 selhib31 vdd 0 current_dac
-xreference7  0 vdd iref7 vdd 0 current_reference
+xreference7  vdd 0 iref7 vdd 0 current_reference
 xdac7   iref7  vdd vdd vdd 0 0     vbn7 vbp7 vcn7 vcp7 selhi7 selhib7 vdd 0 current_dac
 
 * ----------------------------------------------------------------------------
@@ -59,7 +59,6 @@ xsource7  0   idle_p source vbn7  vbp7  vcn7  vcp7  selhi7  selhib7  vdd 0 stage
 + @n.xdac31.xmnc3.nsg13_lv_nmos[vds] @n.xdac31.xmnc3.nsg13_lv_nmos[vdss]
 + @n.xdac31.xmnc4.nsg13_lv_nmos[vds] @n.xdac31.xmnc4.nsg13_lv_nmos[vdss]
 + @n.xdac31.xmsink_short1.nsg13_lv_nmos[vds] @n.xdac31.xmsink_short1.nsg13_lv_nmos[vdss]
-+ @n.xdac31.xmsink_short3.nsg13_lv_nmos[vds] @n.xdac31.xmsink_short3.nsg13_lv_nmos[vdss]
 + @n.xdac31.xmpuu.nsg13_lv_pmos[vds] @n.xdac31.xmpuu.nsg13_lv_pmos[vdss]
 + @n.xdac31.xmpu0.nsg13_lv_pmos[vds] @n.xdac31.xmpu0.nsg13_lv_pmos[vdss]
 + @n.xdac31.xmpu1.nsg13_lv_pmos[vds] @n.xdac31.xmpu1.nsg13_lv_pmos[vdss]
@@ -73,7 +72,6 @@ xsource7  0   idle_p source vbn7  vbp7  vcn7  vcp7  selhi7  selhib7  vdd 0 stage
 + @n.xdac31.xmpc3.nsg13_lv_pmos[vds] @n.xdac31.xmpc3.nsg13_lv_pmos[vdss]
 + @n.xdac31.xmpc4.nsg13_lv_pmos[vds] @n.xdac31.xmpc4.nsg13_lv_pmos[vdss]
 + @n.xdac31.xmsource_short1.nsg13_lv_pmos[vds] @n.xdac31.xmsource_short1.nsg13_lv_pmos[vdss]
-+ @n.xdac31.xmsource_short3.nsg13_lv_pmos[vds] @n.xdac31.xmsource_short3.nsg13_lv_pmos[vdss]
 + @n.xdac7.xmnuu.nsg13_lv_nmos[vds] @n.xdac7.xmnuu.nsg13_lv_nmos[vdss]
 + @n.xdac7.xmnu0.nsg13_lv_nmos[vds] @n.xdac7.xmnu0.nsg13_lv_nmos[vdss]
 + @n.xdac7.xmnu1.nsg13_lv_nmos[vds] @n.xdac7.xmnu1.nsg13_lv_nmos[vdss]
@@ -116,7 +114,7 @@ tran 5n 3u
 * least Vds - Vdsat at code 31, short segments
 * A device that is not found leaves m at its preset -1 V, so the row fails.
 let margin = 1
-foreach device xmnuu xmnu0 xmnu1 xmnu2 xmnu3 xmnu4 xmncu xmnc0 xmnc1 xmnc2 xmnc3 xmnc4 xmsink_short1 xmsink_short3
+foreach device xmnuu xmnu0 xmnu1 xmnu2 xmnu3 xmnu4 xmncu xmnc0 xmnc1 xmnc2 xmnc3 xmnc4 xmsink_short1
   let m = -1
   let vds = 0
   let vdss = 0
@@ -127,7 +125,7 @@ foreach device xmnuu xmnu0 xmnu1 xmnu2 xmnu3 xmnu4 xmncu xmnc0 xmnc1 xmnc2 xmnc3
     let margin = m
   end
 end
-foreach device xmpuu xmpu0 xmpu1 xmpu2 xmpu3 xmpu4 xmpcu xmpc0 xmpc1 xmpc2 xmpc3 xmpc4 xmsource_short1 xmsource_short3
+foreach device xmpuu xmpu0 xmpu1 xmpu2 xmpu3 xmpu4 xmpcu xmpc0 xmpc1 xmpc2 xmpc3 xmpc4 xmsource_short1
   let m = -1
   let vds = 0
   let vdss = 0

@@ -7,20 +7,20 @@ line_code3 -- whole line at code 3, 100 MHz
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * timing
-* The clock stays low while the bias lines settle after the supply ramp, then
+* The line starts from its operating point with the clock low, and the clock
 * runs warm-up cycles until the bias has taken up the load of the running
 * legs; the control section counts them.
-.param period=10n settle=2.5u cycles=40
+.param period=10n settle=20n cycles=45
 
 * supply and clock
-Vdd VDD 0 pwl(0 0 100n {vdd})
-Vload VDDLOAD 0 pwl(0 0 100n {vdd})
+Vdd VDD 0 {vdd}
+Vload VDDLOAD 0 {vdd}
 Vss VSS 0 0
 Vclock clock_source VSS pulse(0 {vdd} {settle} 50p 50p {period/2 - 50p} {period})
 Rsource clock_source CLK 50
 
-* line, code 3, slope code 2
-Xline CLK VDD VDD VSS VSS VSS VSS VDD
+* line, code 3, slope code 1
+Xline CLK VDD VDD VSS VSS VSS VDD VSS
 + TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 VDD VSS delay_line
 
 * tap loads
@@ -43,7 +43,7 @@ Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
 run
 
 * counting window, the last ten of the cycles
-let first_edge = 30
+let first_edge = 35
 let last_edge = first_edge + 10
 let next_edge = first_edge + 1
 let before_last_edge = last_edge - 1

@@ -7,23 +7,23 @@ lowest_code -- whole line at code 0, 25 MHz, after a stopped clock
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * timing
-* The clock stays low while the bias lines settle after the supply ramp, is
+* The line starts from its operating point with the clock low; the clock is
 * then stopped 1 us high and 1 us low, and runs until the bias has taken up
 * the kicks of the running legs. Edges are counted from the rising edge that
 * starts the high stop, so the armed trigger nodes must hold through both
 * stops; delays are taken over the last ten cycles.
-.param period=40n settle=2u cycles=30
+.param period=40n settle=20n cycles=30
 
 * supply and clock
-Vdd VDD 0 pwl(0 0 100n {vdd})
-Vload VDDLOAD 0 pwl(0 0 100n {vdd})
+Vdd VDD 0 {vdd}
+Vload VDDLOAD 0 {vdd}
 Vss VSS 0 0
 Vstop clock_stop VSS pwl(0 0 {settle} 0 {settle + 50p} {vdd} {settle + 1u} {vdd} {settle + 1u + 50p} 0)
 Vclock clock_source clock_stop pulse(0 {vdd} {settle + 2u} 50p 50p {period/2 - 50p} {period})
 Rsource clock_source CLK 50
 
-* slope code, static levels; 2 unless a review run sets another
-.param trim0=0 trim1=1
+* slope code, static levels; 1 unless a review run sets another
+.param trim0=1 trim1=0
 Vtrim0 TRIM0 VSS {trim0 * vdd}
 Vtrim1 TRIM1 VSS {trim1 * vdd}
 

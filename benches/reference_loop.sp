@@ -18,28 +18,28 @@ reference_loop
 vdd VDD 0 dc {vdd} pwl 0 0 1u {vdd}
 
 * ----------------------------------------------------------------------------
-* Four references at slope code 2, each loaded by the DAC input
+* Four references at slope code 1 (the line's), each loaded by the DAC input
 * ----------------------------------------------------------------------------
 
-xamp  0 VDD iamp  VDD 0 current_reference
+xamp VDD 0 iamp VDD 0 current_reference
 xload_amp0 iamp iamp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xload_amp1 iamp iamp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xload_amp2 iamp iamp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xload_amp3 iamp iamp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 
-xampk 0 VDD iampk VDD 0 current_reference
+xampk VDD 0 iampk VDD 0 current_reference
 xload_ampk0 iampk iampk 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xload_ampk1 iampk iampk 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xload_ampk2 iampk iampk 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xload_ampk3 iampk iampk 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 
-xptat  0 VDD iptat  VDD 0 current_reference
+xptat VDD 0 iptat VDD 0 current_reference
 xload_ptat0 iptat iptat 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xload_ptat1 iptat iptat 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xload_ptat2 iptat iptat 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xload_ptat3 iptat iptat 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 
-xptatk 0 VDD iptatk VDD 0 current_reference
+xptatk VDD 0 iptatk VDD 0 current_reference
 xload_ptatk0 iptatk iptatk 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xload_ptatk1 iptatk iptatk 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xload_ptatk2 iptatk iptatk 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1

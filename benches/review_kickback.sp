@@ -18,7 +18,7 @@ vcode2  code2  0      {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vcode3  code3  0      {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vcode4  code4  0      {vdd * floor(code / 16)}
 
-xreference 0 vdd iref vdd 0 current_reference
+xreference vdd 0 iref vdd 0 current_reference
 xdut    iref code0 code1 code2 code3 code4 vbn vbp vcn vcp selhi selhib vdd 0 current_dac
 
 * ----------------------------------------------------------------------------

@@ -9,17 +9,17 @@ review_trigger_step -- peak trigger-node step after D at three supplies
 * timing
 * A few cycles after the settled bias are enough, because the step is read
 * against the level just before the edge.
-.param period=10n settle=2u cycles=6
+.param period=10n settle=20n cycles=6
 
 * supply and clock
-Vdd VDD 0 pwl(0 0 100n {vdd})
-Vload VDDLOAD 0 pwl(0 0 100n {vdd})
+Vdd VDD 0 {vdd}
+Vload VDDLOAD 0 {vdd}
 Vss VSS 0 0
 Vclock clock_source VSS pulse(0 {vdd} {settle} 50p 50p {period/2 - 50p} {period})
 Rsource clock_source CLK 50
 
-* line, code 3, slope code 2
-Xline CLK VDD VDD VSS VSS VSS VSS VDD
+* line, code 3, slope code 1
+Xline CLK VDD VDD VSS VSS VSS VDD VSS
 + TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 VDD VSS delay_line
 
 * tap loads

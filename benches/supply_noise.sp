@@ -7,22 +7,22 @@ supply_noise -- whole line at code 3, 100 MHz, 7 MHz on VDD
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * timing
-* The clock stays low while the bias lines settle after the supply ramp, then
+* The line starts from its operating point with the clock low, and the clock
 * runs warm-up cycles until the bias has taken up the load of the running
 * legs; the control section counts them.
-.param period=10n settle=2.5u cycles=60 ripple=50m
+.param period=10n settle=20n cycles=65 ripple=50m
 
 * supply and clock
 * The sine, 50 mV peak to peak, starts with the clock.
-Vdd VDD supply_ripple pwl(0 0 100n {vdd})
+Vdd VDD supply_ripple {vdd}
 Vripple supply_ripple 0 sin(0 {ripple/2} 7meg {settle})
-Vload VDDLOAD 0 pwl(0 0 100n {vdd})
+Vload VDDLOAD 0 {vdd}
 Vss VSS 0 0
 Vclock clock_source VSS pulse(0 {vdd} {settle} 50p 50p {period/2 - 50p} {period})
 Rsource clock_source CLK 50
 
-* line, code 3, slope code 2
-Xline CLK VDD VDD VSS VSS VSS VSS VDD
+* line, code 3, slope code 1
+Xline CLK VDD VDD VSS VSS VSS VDD VSS
 + TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 VDD VSS delay_line
 
 * tap loads
@@ -45,11 +45,11 @@ Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
 run
 
 * counting window, two sine periods at the end of the cycles
-let first_edge = 30
+let first_edge = 35
 let last_edge = first_edge + 29
 let next_edge = first_edge + 1
 let before_last_edge = last_edge - 1
-meas tran supply avg v(VDD) from=100n to=200n
+meas tran supply avg v(VDD) from=1n to=15n
 let half = supply / 2
 meas tran start when v(CLK)=$&half rise=$&first_edge
 meas tran next when v(CLK)=$&half rise=$&next_edge

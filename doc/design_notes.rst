@@ -55,6 +55,21 @@ are still open, with the attempts made on each.
     netlist is unchanged line for line, and reference_startup (started = 1)
     and reference_loop (67.2 degrees) print the same figures at tt.
 
+1.7 Supply slope of the reference
+    Every probe of the line showed both edges shortening as VDD rose, at
+    every corner (supply_sweep: -4.37 % rising and -5.65 % falling at tt,
+    1.08 to 1.32 V), while IREF itself rose 2.4 % over the range. A pMOS
+    diode MPV over RV (rppd, 250 um) now draws (VDD - Vsg)/RV, and MPI, half
+    of MPV, takes that current out of the summing node, so IREF falls as
+    VDD rises. reference_slopes (tt) reads IREF 10.267, 10.053 and 9.820 uA
+    at 1.08, 1.20 and 1.32 V, -4.45 % over the range, at 4.3 uA more supply
+    current; the core and trim copies are 1.2 times wider, so IREF at
+    1.20 V moved only from 10.17 to 10.05 uA. In supply_sweep (tt, before
+    the last warm-up change) the rising edge then moved 0.0 % and the
+    falling edge -0.7 % from 1.08 to 1.20 V, against -2.2 and -3.0 % before.
+    The current drawn by MPV grows with temperature, so the slope code was
+    chosen again with it (section 5.5).
+
 2. DAC and Legs
 ---------------
 
@@ -137,6 +152,42 @@ are still open, with the attempts made on each.
     wide margin, but the two segments differ in gain, and part of the
     full-code figure rests on it (the sink legs carry 1.09 times the nominal
     current at slow, code 31).
+
+2.10 Master current at full code
+    With short masters at half the leg current the line drew 1.041 mW at
+    tt, code 31 (full_code), against 1.0 mW. A split of the supply current
+    by block (a one-off deck at tt, code 31, 250 MHz, with one supply a
+    block) gave 0.749 mW in the cell array, 0.155 mW in the DAC, 0.067 mW in
+    the reference, 0.057 mW in the edge restorers and 0.015 mW in the
+    receiver. Each short master is now one series pair of leg fingers, a
+    quarter of the leg current, and for codes 8 to 31 three quarters of the
+    DAC's pMOS input are switched in (MPINH), so that every DAC unit, the
+    cascode replicas and the NCASCODE feed carry a quarter of a leg unit
+    there. In a DC probe at slow, 105 C the code-31 leg currents moved +2.0 %
+    (sink) and -2.1 % (source), and the supply current of reference, DAC and
+    two stages' legs fell from 278 to 214 uW. The master's offset is common
+    to every stage, so the smaller master gate costs no stage matching. Its
+    smaller gm lets VBN recover more slowly from the first cycles, so
+    full_code waits 110 cycles before its window (section 4.9). The lower
+    unit density left the nMOS units at -1.9 mV (dac_headroom, slow,
+    -20 C), and the slope code's higher current at 1.08 V left the sink
+    master's cascode at -1.5 mV at code 7, 105 C; MPB3 now feeds NCASCODE
+    from three units, RCN is 25 um and MCPT 3.5 um wide, and dac_headroom
+    reads 8.1 and 3.0 mV at -20 and 105 C.
+
+2.11 Short segment selected in its drain
+    The trigger nodes swing the full supply, and a deselected short segment
+    couples that swing onto VBN and VBP through its gate-drain capacitance.
+    In review_kickback with the switching stage's trigger nodes driven
+    rail to rail, one stage moved another's current 1.66 % (sink) and
+    2.41 % (source) at code 3; with the short segment's select moved to its
+    drain this fell to 1.31 and 1.59 %, and in the whole line at code 3 the
+    VBN and VBP ripple fell from 5.2 and 9.7 mV to 4.1 and 5.3 mV
+    (line_code3, tt). At full code, though, the select's two junctions then
+    sit on the trigger node, and code 31 at slow, 105 C went from 359.4 to
+    398.0 ps (full_code), with 2 % more power. The select stays in the
+    source; the bias kick and the spread it leaves are open (bias_kickback,
+    stage_spread in signoff/pending).
 
 3. Delay Cell
 -------------
@@ -303,6 +354,31 @@ are still open, with the attempts made on each.
     temperatures in sequence, sets the length of the run; its limit and
     supply_sweep's are raised to 90 minutes and lowest_code's to 60. The
     30-minute aim is open in signoff/pending (ci_time).
+
+4.9 First cycles after the operating point
+    Every line bench now starts from the DC operating point with the clock
+    low, in place of a 100 ns supply ramp and a 2 to 2.5 us hold; at code 3
+    this read the same mean stage delay (1625.0 against 1624.6 ps,
+    line_code3, tt) and saved 15 to 19 % of the run time. The run time is in
+    the switching cycles, not in the hold. When the clock starts after a
+    long idle time, the legs' floating rail-end nodes have risen further
+    than they do between two edges, and the first edges draw VBN down: at
+    code 3, tt, 105 C, VBN fell 6.8 mV within 50 ns and came back with a
+    time constant near 125 ns (a one-off deck of line_code3 with the bias
+    lines written out). The hold never covered this, which is why the
+    sweeps withheld their figures at 105 C. The code-3 sweeps now wait 45
+    cycles before their window, mismatch and supply_noise 35, full_code 110
+    (section 2.10) and lowest_code 22 after its two stops.
+
+4.10 Sweep points side by side
+    supply_sweep and temperature_sweep ran their points one after another
+    in one deck, so temperature_sweep alone took 64 to 70 minutes of the
+    sign-off run. Each is now a command bench: benches/sweep.tcl writes one
+    deck a point from benches/sweep_point.sp with the corner's models and
+    cells, sets the point's supply or temperature after them, starts every
+    point at once, fails on a run that exits with an error or reports one,
+    and then runs the same post. tests/sweep.test checks the decks it
+    writes and its failures with a stand-in simulator.
 
 5. Open Rows and Attempts
 -------------------------

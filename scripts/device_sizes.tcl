@@ -55,12 +55,12 @@ size bias_cascode_n      n  16   2     1  "cascode replica, L=2u so PG moving wi
 size bias_diode_p        p  1    2     1  "weak diode, equal margins of pMOS unit and cascode at code 31, slow"
 size bias_diode_n        n  0.65 2     1  "weak diode, equal margins of nMOS unit and cascode at code 31, slow"
 size input_unit_p        p  8    2     2  "pMOS input, two DAC units a copy"
-size input_switch_p      p  2    0.13  1  "static, halves the input for codes 0 to 7"
+size input_switch_p      p  2    0.13  1  "static, switches MPINH off for codes 0 to 7"
 size input_cascode_p     p  16   0.5   2  "input cascode, the diode is taken at its drain"
 
-size unit_n              n  2    4     1  "half a leg unit at codes 8 to 31, low density for headroom under VBP"
+size unit_n              n  2    4     1  "a quarter of a leg unit at codes 8 to 31, low density for headroom under VBP"
 size unit_cascode_n      n  4    0.5   1  "low Vdsat for 0.35 V of headroom"
-size unit_p              p  4    2     1  "half a leg unit at codes 8 to 31, a whole one below"
+size unit_p              p  4    2     1  "a quarter of a leg unit at codes 8 to 31, a whole one below"
 size unit_cascode_p      p  8    0.5   1  "low Vdsat for 0.35 V of headroom"
 size gate_switch         n  0.5  1     1  "L=1u against leakage out of the unit gate line when hot"
 size gate_switch_p       p  0.5  1     1  "L=1u against leakage out of the unit gate line when hot"
@@ -69,23 +69,23 @@ size gate_switch_p       p  0.5  1     1  "L=1u against leakage out of the unit 
 # Masters
 # ----------------------------------------------------------------------------
 
-# The long masters copy their legs one to one. The short masters are two
-# series pairs of leg fingers in parallel: half the leg current at twice the
-# leg's gate area.
+# The long masters copy their legs one to one. A short master is one series
+# pair of leg fingers: a quarter of the leg current at the leg's gate area,
+# which saves half of the master current at full code.
 size master_sink_long            n  8    1.5   2  "a sink_long"
 size master_sink_cascode         n  4    0.3   1  "a sink_cascode"
 size master_sink_select_long     n  2    0.13  1  "a sink_select_long"
 size master_sink_switch_long     n  2    0.13  1  "a sink_switch, always on"
-size master_sink_short_finger    n  4    0.3   1  "one sink_short finger, four in a 2 by 2 array"
-size master_sink_select_short    n  2    0.13  1  "half a sink_select_short"
-size master_sink_switch_short    n  1    0.13  1  "half a sink_switch, always on"
+size master_sink_short_finger    n  4    0.3   1  "one sink_short finger, two in series"
+size master_sink_select_short    n  1    0.13  1  "a quarter of a sink_select_short"
+size master_sink_switch_short    n  0.5  0.13  1  "a quarter of a sink_switch, always on"
 size master_source_long          p  12   0.5   2  "a source_long"
 size master_source_cascode       p  6    0.3   1  "a source_cascode"
 size master_source_select_long   p  4    0.13  1  "a source_select_long"
 size master_source_switch_long   p  4    0.13  1  "a source_switch, always on"
-size master_source_short_finger  p  6    0.2   1  "one source_short finger, four in a 2 by 2 array"
-size master_source_select_short  p  4    0.13  1  "half a source_select_short"
-size master_source_switch_short  p  2    0.13  1  "half a source_switch, always on"
+size master_source_short_finger  p  6    0.2   1  "one source_short finger, two in series"
+size master_source_select_short  p  2    0.13  1  "a quarter of a source_select_short"
+size master_source_switch_short  p  1    0.13  1  "a quarter of a source_switch, always on"
 
 # ----------------------------------------------------------------------------
 # Cascode bias replicas
@@ -95,9 +95,9 @@ size master_source_switch_short  p  2    0.13  1  "half a source_switch, always 
 # gate follows the long segment's current from code 0 to code 7. The sink
 # side adds four fixed units and drops the rest across rppd.
 size cascode_n_diode     n  4    0.3   1  "sink_cascode copy, one Vgs above the triode drop"
-size cascode_n_resistor  r  1    25.5  1  "rppd, its drop sets the long segment's Vds and barely moves with temperature"
+size cascode_n_resistor  r  1    25    1  "rppd, its drop sets the long segment's Vds and barely moves with temperature"
 size cascode_p_diode     p  6    0.3   1  "source_cascode copy, one Vsg below the triode drop"
-size cascode_p_triode    p  3.2  1     1  "triode, sets the long segment's Vsd"
+size cascode_p_triode    p  3.5  1     1  "triode, sets the long segment's Vsd"
 
 # ----------------------------------------------------------------------------
 # Decoupling

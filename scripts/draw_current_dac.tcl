@@ -58,14 +58,14 @@ device MNB2  dac_input         NB2        IREF       VSS  VSS 2 "two input copie
 device MNB2C bias_cascode_n    PG         NREPLICA   NB2  VSS 2
 device MPIN  input_unit_p      PIS        PG         PIN  VDD
 device MPINS input_switch_p    PIN        VSS        VDD  VDD 1 "always on, replica of MPINHS"
-device MPINH input_unit_p      PIS        PG         PINH VDD 1 "on for codes 8 to 31 only"
-device MPINHS input_switch_p   PINH       SELHIB     VDD  VDD
+device MPINH input_unit_p      PIS        PG         PINH VDD 3 "on for codes 8 to 31 only, so a unit is a quarter of a leg unit there"
+device MPINHS input_switch_p   PINH       SELHIB     VDD  VDD 3
 device MPINC input_cascode_p   PG         PCASCODE   PIS  VDD 2
 device MPR   unit_p            PRS        PG         VDD  VDD 4 "four units into the nMOS DAC input, so NG slews fast at start-up"
 device MPRC  unit_cascode_p    NG         PCASCODE   PRS  VDD 4
 device MNR   unit_n            NRS        NG         VSS  VSS 4 "nMOS DAC input, four units"
 device MNRC  unit_cascode_n    NG         NCASCODE   NRS  VSS 4 "the diode is taken at its drain"
-device MPB3  unit_p            NCASCODE   PG         VDD  VDD 2 "feeds the NCASCODE diode, doubles with the units below code 8"
+device MPB3  unit_p            NCASCODE   PG         VDD  VDD 3 "feeds the NCASCODE diode, three units so the nMOS units keep their margin at code 31"
 device MNVC  bias_diode_n      NCASCODE   NCASCODE   VSS  VSS
 
 # ----------------------------------------------------------------------------
@@ -105,18 +105,16 @@ for {set k 0} {$k < 5} {incr k} {
 # Sink master on VBN
 # ----------------------------------------------------------------------------
 
-# For codes 0 to 7 half of MPIN is switched off, so every DAC unit carries a
-# whole leg unit and the long masters copy their legs one to one. That
-# doubles the master's gm where the bias is slowest to settle, and costs no
-# power at full code.
+# For codes 0 to 7 three quarters of the pMOS input (MPINH) are switched off,
+# so every DAC unit carries a whole leg unit and the long masters copy their
+# legs one to one; for codes 8 to 31 a unit is a quarter of a leg unit and
+# the short masters copy a quarter of their legs.
 device Msink_cascode      master_sink_cascode      VBN               VCN    sink_drain        VSS
 device Msink_long         master_sink_long         sink_drain        VBN    sink_long_source  VSS
 device Msink_select_long  master_sink_select_long  sink_long_source  SELHIB sink_long_tail    VSS
 device Msink_switch_long  master_sink_switch_long  sink_long_tail    VDD    VSS               VSS
-device Msink_short1       master_sink_short_finger VBN               VBN    sink_series1      VSS
-device Msink_short2       master_sink_short_finger sink_series1      VBN    sink_short_source VSS
-device Msink_short3       master_sink_short_finger VBN               VBN    sink_series2      VSS
-device Msink_short4       master_sink_short_finger sink_series2      VBN    sink_short_source VSS
+device Msink_short1       master_sink_short_finger VBN               VBN    sink_series       VSS
+device Msink_short2       master_sink_short_finger sink_series       VBN    sink_short_source VSS
 device Msink_select_short master_sink_select_short sink_short_source SELHI  sink_short_tail   VSS
 device Msink_switch_short master_sink_switch_short sink_short_tail   VDD    VSS               VSS
 
@@ -128,10 +126,8 @@ device Msource_cascode      master_source_cascode      VBP                 VCP  
 device Msource_long         master_source_long         source_drain        VBP    source_long_source  VDD
 device Msource_select_long  master_source_select_long  source_long_source  SELHI  source_long_tail    VDD
 device Msource_switch_long  master_source_switch_long  source_long_tail    VSS    VDD                 VDD
-device Msource_short1       master_source_short_finger VBP                 VBP    source_series1      VDD
-device Msource_short2       master_source_short_finger source_series1      VBP    source_short_source VDD
-device Msource_short3       master_source_short_finger VBP                 VBP    source_series2      VDD
-device Msource_short4       master_source_short_finger source_series2      VBP    source_short_source VDD
+device Msource_short1       master_source_short_finger VBP                 VBP    source_series       VDD
+device Msource_short2       master_source_short_finger source_series       VBP    source_short_source VDD
 device Msource_select_short master_source_select_short source_short_source SELHIB source_short_tail   VDD
 device Msource_switch_short master_source_switch_short source_short_tail   VSS    VDD                 VDD
 

@@ -230,15 +230,15 @@ T {cascode bias current, a quarter of
 the core} 934 1338 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=MN5 l=2u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {core copy into the sum} 1134 1338 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1300 0 0 {name=MN3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1300 0 0 {name=MN3 l=2u w=1.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {trim switch, minimum length} 1354 1338 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1300 0 0 {name=MS0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {one PTAT unit} 1326 1458 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1420 0 1 {name=MT0 l=2u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1420 0 1 {name=MT0 l=2u w=1.41u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {trim switch, minimum length} 1626 1338 0 1 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1300 0 1 {name=MS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {two PTAT units} 1654 1458 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1420 0 0 {name=MT1 l=2u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1420 0 0 {name=MT1 l=2u w=2.82u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {summing diode, moderate inversion
 so the cascode fits at the fast
 corner} 1866 818 0 1 0.15 0.15 {}
@@ -285,7 +285,8 @@ N 1980 980 1980 780 {}
 N 1920 780 1980 780 {}
 N 1980 780 2100 780 {}
 N 1120 1200 1340 1200 {}
-N 1340 1200 1640 1200 {}
+N 1340 1200 1580 1200 {}
+N 1580 1200 1640 1200 {}
 N 1640 1200 1880 1200 {}
 C {lab_wire.sym} 1230 1200 0 0 {name=l24 lab=vsum}
 N 1120 1270 1120 1200 {}
@@ -317,7 +318,9 @@ N -120 700 0 700 {}
 N 0 700 420 700 {}
 N 420 700 660 700 {}
 N 660 700 920 700 {}
-N 920 700 1880 700 {}
+N 920 700 1400 700 {}
+N 1400 700 1580 700 {}
+N 1580 700 1880 700 {}
 N 1880 700 2140 700 {}
 N 2140 700 2200 700 {}
 N -120 1500 0 1500 {}
@@ -331,3 +334,25 @@ N 1340 1500 1640 1500 {}
 N 1640 1500 2200 1500 {}
 C {lab_pin.sym} -120 700 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} -120 1500 0 0 {name=l31 lab=VSS}
+T {supply-slope diode, twice MPI so
+that RV stays short} 1386 738 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 780 0 1 {name=MPV l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {takes half of (VDD - Vsg)/RV from
+the sum, so IREF falls as VDD rises} 1606 738 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 780 0 0 {name=MPI l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sets the supply slope of IREF} 1420 990 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1400 1000 0 0 {name=RV w=0.5e-6 l=250e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 1400 780 1400 750 {}
+N 1400 750 1400 700 {}
+N 1400 810 1400 840 {}
+N 1400 840 1470 840 {}
+N 1470 840 1470 780 {}
+N 1440 780 1470 780 {}
+N 1470 780 1540 780 {}
+N 1400 840 1400 970 {}
+C {lab_wire.sym} 1400 940 3 0 {name=l41 lab=vs}
+N 1400 1030 1400 1060 {}
+C {lab_pin.sym} 1400 1060 0 0 {name=l40 lab=VSS}
+N 1580 780 1580 750 {}
+N 1580 750 1580 700 {}
+N 1580 810 1580 1200 {}

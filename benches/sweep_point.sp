@@ -1,0 +1,95 @@
+sweep_point -- whole line at code 3, 100 MHz, one point of a sweep
+* ============================================================================
+* sweep_point.sp -- one point of supply_sweep or temperature_sweep
+* ============================================================================
+* benches/sweep.tcl writes one deck a point from this body. It puts the
+* corner's models, the cells and the line's top level in front of it, sets
+* the point's supply (.param vdd) or temperature (.temp) after them, and
+* puts the point's label in the names of the files that the post reads.
+
+* timing
+* The line starts from its operating point with the clock low, and the clock
+* runs warm-up cycles until the bias has taken up the load of the running
+* legs; the control section counts them. At 105 C the bias recovers from
+* the first cycles with a time constant near 125 ns, so 45 cycles pass
+* before the window.
+.param period=10n settle=20n cycles=55
+
+* supply and clock
+Vdd VDD 0 {vdd}
+Vload VDDLOAD 0 {vdd}
+Vss VSS 0 0
+Vclock clock_source VSS pulse(0 {vdd} {settle} 50p 50p {period/2 - 50p} {period})
+Rsource clock_source CLK 50
+
+* slope code, static levels
+Vtrim0 TRIM0 VSS {trim0 * vdd}
+Vtrim1 TRIM1 VSS {trim1 * vdd}
+
+* line, code 3
+Xline CLK VDD VDD VSS VSS VSS
++ TRIM0 TRIM1
++ TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 VDD VSS delay_line
+
+* tap loads
+Xload0 out0 TAP0 VDDLOAD VSS sg13g2_inv_1
+Xload1 out1 TAP1 VDDLOAD VSS sg13g2_inv_1
+Xload2 out2 TAP2 VDDLOAD VSS sg13g2_inv_1
+Xload3 out3 TAP3 VDDLOAD VSS sg13g2_inv_1
+Xload4 out4 TAP4 VDDLOAD VSS sg13g2_inv_1
+Xload5 out5 TAP5 VDDLOAD VSS sg13g2_inv_1
+Xload6 out6 TAP6 VDDLOAD VSS sg13g2_inv_1
+Xload7 out7 TAP7 VDDLOAD VSS sg13g2_inv_1
+Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
+
+.save v(CLK) v(TAP0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5) v(TAP6) v(TAP7) v(TAP8)
+.save v(VDD) v(xline.vbn) v(xline.vbp) v(temperature)
+
+* simulator temperature, read back for the post
+Btemperature temperature 0 V=temper
+Rtemperature temperature 0 1meg
+
+.tran 500p {settle + (cycles + 2)*period} 0 100p
+
+.control
+run
+
+* counting window, the last ten of the cycles
+let first_edge = 45
+let last_edge = first_edge + 10
+let next_edge = first_edge + 1
+let before_last_edge = last_edge - 1
+meas tran supply avg v(VDD) from=1n to=15n
+meas tran run_temperature avg v(temperature) from=1n to=15n
+let half = supply / 2
+meas tran start when v(CLK)=$&half rise=$&first_edge
+meas tran next when v(CLK)=$&half rise=$&next_edge
+meas tran stop when v(CLK)=$&half rise=$&last_edge
+meas tran before_stop when v(CLK)=$&half rise=$&before_last_edge
+
+* bias drift and ripple over the window
+meas tran vbn_first avg v(xline.vbn) from=$&start to=$&next
+meas tran vbn_last avg v(xline.vbn) from=$&before_stop to=$&stop
+let vsg = v(VDD) - v(xline.vbp)
+meas tran vbp_first avg vsg from=$&start to=$&next
+meas tran vbp_last avg vsg from=$&before_stop to=$&stop
+let vbn_drift = 100 * (vbn_last - vbn_first) / vbn_first
+let vbp_drift = 100 * (vbp_last - vbp_first) / vbp_first
+meas tran vbn_swing pp v(xline.vbn) from=$&before_stop to=$&stop
+meas tran vbp_swing pp vsg from=$&before_stop to=$&stop
+let vbn_ripple_mv = 1000 * vbn_swing
+let vbp_ripple_mv = 1000 * vbp_swing
+print vbn_ripple_mv vbp_ripple_mv
+
+* inputs of the post
+set wr_singlescale
+set wr_vecnames
+wrdata taps_@label@.txt v(CLK) v(TAP0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5) v(TAP6) v(TAP7) v(TAP8)
+echo "vdd $&supply" > window_@label@.txt
+echo "temp $&run_temperature" >> window_@label@.txt
+echo "start $&start" >> window_@label@.txt
+echo "stop $&stop" >> window_@label@.txt
+echo "vbn_drift_pct $&vbn_drift" >> window_@label@.txt
+echo "vbp_drift_pct $&vbp_drift" >> window_@label@.txt
+.endc
+.end
