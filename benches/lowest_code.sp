@@ -12,7 +12,7 @@ lowest_code -- whole line at code 0, 25 MHz, after a stopped clock
 * the kicks of the running legs. Edges are counted from the rising edge that
 * starts the high stop, so the armed trigger nodes must hold through both
 * stops; delays are taken over the last ten cycles.
-.param period=40n settle=20n cycles=30
+.param period=40n settle=20n cycles=36
 
 * supply and clock
 Vdd VDD 0 {vdd}
@@ -60,8 +60,8 @@ run
 * counting window
 meas tran supply avg v(VDD) from=100n to=200n
 let half = supply / 2
-let first_edge = 22
-let last_edge = 32
+let first_edge = 28
+let last_edge = 38
 let next_edge = first_edge + 1
 let before_last_edge = last_edge - 1
 meas tran count_rise when v(CLK)=$&half rise=1

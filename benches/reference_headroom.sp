@@ -46,7 +46,8 @@ xload33 load3 load3 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 
 * Vdsat is the PSP model's own vdss operating-point output. The list holds
 * every device that must be saturated; the trim switches (triode), the
-* disabled PTAT units and the start-up devices (off) are left out.
+* disabled PTAT units, the start-up devices (off) and the diodes, MPV among
+* them, are left out.
 
 .save @n.xdut0.xmp1.nsg13_lv_pmos[vds] @n.xdut0.xmp1.nsg13_lv_pmos[vdss] @n.xdut0.xma1.nsg13_lv_pmos[vds] @n.xdut0.xma1.nsg13_lv_pmos[vdss]
 .save @n.xdut0.xma2.nsg13_lv_pmos[vds] @n.xdut0.xma2.nsg13_lv_pmos[vdss] @n.xdut0.xma5.nsg13_lv_pmos[vds] @n.xdut0.xma5.nsg13_lv_pmos[vdss]
@@ -92,6 +93,10 @@ xload33 load3 load3 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 .save @n.xdut3.xmn5.nsg13_lv_nmos[vds] @n.xdut3.xmn5.nsg13_lv_nmos[vdss] @n.xdut3.xmn3.nsg13_lv_nmos[vds] @n.xdut3.xmn3.nsg13_lv_nmos[vdss]
 .save @n.xdut3.xmb1.nsg13_lv_nmos[vds] @n.xdut3.xmb1.nsg13_lv_nmos[vdss] @n.xdut3.xmb2.nsg13_lv_nmos[vds] @n.xdut3.xmb2.nsg13_lv_nmos[vdss]
 .save @n.xdut3.xmt0.nsg13_lv_nmos[vds] @n.xdut3.xmt0.nsg13_lv_nmos[vdss] @n.xdut3.xmt1.nsg13_lv_nmos[vds] @n.xdut3.xmt1.nsg13_lv_nmos[vdss]
+.save @n.xdut0.xmpi.nsg13_lv_pmos[vds] @n.xdut0.xmpi.nsg13_lv_pmos[vdss]
+.save @n.xdut1.xmpi.nsg13_lv_pmos[vds] @n.xdut1.xmpi.nsg13_lv_pmos[vdss]
+.save @n.xdut2.xmpi.nsg13_lv_pmos[vds] @n.xdut2.xmpi.nsg13_lv_pmos[vdss]
+.save @n.xdut3.xmpi.nsg13_lv_pmos[vds] @n.xdut3.xmpi.nsg13_lv_pmos[vdss]
 .save i(vsense0) i(vsense1) i(vsense2) i(vsense3)
 
 .control
@@ -117,6 +122,8 @@ let least = (least + margin - abs(least - margin)) / 2
 let margin = @n.xdut0.xmpsc.nsg13_lv_pmos[vds][last] - @n.xdut0.xmpsc.nsg13_lv_pmos[vdss][last]
 let least = (least + margin - abs(least - margin)) / 2
 let margin = @n.xdut0.xmpo.nsg13_lv_pmos[vds][last] - @n.xdut0.xmpo.nsg13_lv_pmos[vdss][last]
+let least = (least + margin - abs(least - margin)) / 2
+let margin = @n.xdut0.xmpi.nsg13_lv_pmos[vds][last] - @n.xdut0.xmpi.nsg13_lv_pmos[vdss][last]
 let least = (least + margin - abs(least - margin)) / 2
 let margin = @n.xdut0.xmpoc.nsg13_lv_pmos[vds][last] - @n.xdut0.xmpoc.nsg13_lv_pmos[vdss][last]
 let least = (least + margin - abs(least - margin)) / 2
@@ -159,6 +166,8 @@ let least = (least + margin - abs(least - margin)) / 2
 let margin = @n.xdut1.xmpsc.nsg13_lv_pmos[vds][last] - @n.xdut1.xmpsc.nsg13_lv_pmos[vdss][last]
 let least = (least + margin - abs(least - margin)) / 2
 let margin = @n.xdut1.xmpo.nsg13_lv_pmos[vds][last] - @n.xdut1.xmpo.nsg13_lv_pmos[vdss][last]
+let least = (least + margin - abs(least - margin)) / 2
+let margin = @n.xdut1.xmpi.nsg13_lv_pmos[vds][last] - @n.xdut1.xmpi.nsg13_lv_pmos[vdss][last]
 let least = (least + margin - abs(least - margin)) / 2
 let margin = @n.xdut1.xmpoc.nsg13_lv_pmos[vds][last] - @n.xdut1.xmpoc.nsg13_lv_pmos[vdss][last]
 let least = (least + margin - abs(least - margin)) / 2
@@ -204,6 +213,8 @@ let margin = @n.xdut2.xmpsc.nsg13_lv_pmos[vds][last] - @n.xdut2.xmpsc.nsg13_lv_p
 let least = (least + margin - abs(least - margin)) / 2
 let margin = @n.xdut2.xmpo.nsg13_lv_pmos[vds][last] - @n.xdut2.xmpo.nsg13_lv_pmos[vdss][last]
 let least = (least + margin - abs(least - margin)) / 2
+let margin = @n.xdut2.xmpi.nsg13_lv_pmos[vds][last] - @n.xdut2.xmpi.nsg13_lv_pmos[vdss][last]
+let least = (least + margin - abs(least - margin)) / 2
 let margin = @n.xdut2.xmpoc.nsg13_lv_pmos[vds][last] - @n.xdut2.xmpoc.nsg13_lv_pmos[vdss][last]
 let least = (least + margin - abs(least - margin)) / 2
 let margin = @n.xdut2.xmb3.nsg13_lv_pmos[vds][last] - @n.xdut2.xmb3.nsg13_lv_pmos[vdss][last]
@@ -247,6 +258,8 @@ let least = (least + margin - abs(least - margin)) / 2
 let margin = @n.xdut3.xmpsc.nsg13_lv_pmos[vds][last] - @n.xdut3.xmpsc.nsg13_lv_pmos[vdss][last]
 let least = (least + margin - abs(least - margin)) / 2
 let margin = @n.xdut3.xmpo.nsg13_lv_pmos[vds][last] - @n.xdut3.xmpo.nsg13_lv_pmos[vdss][last]
+let least = (least + margin - abs(least - margin)) / 2
+let margin = @n.xdut3.xmpi.nsg13_lv_pmos[vds][last] - @n.xdut3.xmpi.nsg13_lv_pmos[vdss][last]
 let least = (least + margin - abs(least - margin)) / 2
 let margin = @n.xdut3.xmpoc.nsg13_lv_pmos[vds][last] - @n.xdut3.xmpoc.nsg13_lv_pmos[vdss][last]
 let least = (least + margin - abs(least - margin)) / 2

@@ -60,13 +60,21 @@ let supply_ripple_mv = 1000 * supply_swing
 print supply_ripple_mv
 
 * bias drift and ripple over the window
-meas tran vbn_first avg v(xline.vbn) from=$&start to=$&next
-meas tran vbn_last avg v(xline.vbn) from=$&before_stop to=$&stop
+* The bias lines follow the sine, so their means are taken over one whole
+* sine period at each end of the window, and the change between the two is
+* scaled to the length of the window, as a drift between its first and last
+* cycles would be.
+let sine_period = 1 / 7e6
+let first_end = start + sine_period
+let last_begin = stop - sine_period
+let window_scale = (stop - start) / (last_begin - start)
+meas tran vbn_first avg v(xline.vbn) from=$&start to=$&first_end
+meas tran vbn_last avg v(xline.vbn) from=$&last_begin to=$&stop
 let vsg = v(VDD) - v(xline.vbp)
-meas tran vbp_first avg vsg from=$&start to=$&next
-meas tran vbp_last avg vsg from=$&before_stop to=$&stop
-let vbn_drift = 100 * (vbn_last - vbn_first) / vbn_first
-let vbp_drift = 100 * (vbp_last - vbp_first) / vbp_first
+meas tran vbp_first avg vsg from=$&start to=$&first_end
+meas tran vbp_last avg vsg from=$&last_begin to=$&stop
+let vbn_drift = 100 * window_scale * (vbn_last - vbn_first) / vbn_first
+let vbp_drift = 100 * window_scale * (vbp_last - vbp_first) / vbp_first
 meas tran vbn_swing pp v(xline.vbn) from=$&before_stop to=$&stop
 meas tran vbp_swing pp vsg from=$&before_stop to=$&stop
 let vbn_ripple_mv = 1000 * vbn_swing
