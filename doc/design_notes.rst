@@ -61,14 +61,16 @@ are still open, with the attempts made on each.
     1.08 to 1.32 V), while IREF itself rose 2.4 % over the range. A pMOS
     diode MPV over RV (rppd, 250 um) now draws (VDD - Vsg)/RV, and MPI, half
     of MPV, takes that current out of the summing node, so IREF falls as
-    VDD rises. reference_slopes (tt) reads IREF 10.267, 10.053 and 9.820 uA
-    at 1.08, 1.20 and 1.32 V, -4.45 % over the range, at 4.3 uA more supply
-    current; the core and trim copies are 1.2 times wider, so IREF at
-    1.20 V moved only from 10.17 to 10.05 uA. In supply_sweep (tt, before
-    the last warm-up change) the rising edge then moved 0.0 % and the
-    falling edge -0.7 % from 1.08 to 1.20 V, against -2.2 and -3.0 % before.
-    The current drawn by MPV grows with temperature, so the slope code was
-    chosen again with it (section 5.5).
+    VDD rises, at 4.3 uA more supply current. With slope code 1, the line's,
+    reference_slopes reads IREF 10.345, 10.056 and 9.752 uA at 1.08, 1.20
+    and 1.32 V at tt, -5.89 % over the range (-5.68 % at slow, -6.25 % at
+    fast). The core and trim copies are 1.28 times their first widths, so
+    that IREF at code 1 is what code 2 gave before. The current that MPI
+    takes grows with temperature, so the slope code was chosen again with it
+    (section 5.5). The branch takes current from the summing diode MPS, and
+    reference_headroom at slow fell from 20.5 to 2.07 mV (MPS at code 3),
+    still met; at ff, 1.32 V, 105 C, wcs, code 0 leaves MPSC 11.5 mV in
+    triode (signoff/pending, crossings).
 
 2. DAC and Legs
 ---------------
@@ -144,14 +146,15 @@ are still open, with the attempts made on each.
     the capacitance and twice the settling time; that trade is open.
 
 2.9 Gain step at the segment boundary
-    The short master is made of two series pairs of half-leg fingers, so
-    that its mismatch cannot reverse the step from code 7 to code 8. It
-    carries 25 to 46 % less than two legs at code 8 and 9 to 19 % less at
-    code 31, so the step at 7 to 8 is -36 to -54 % (code_boundary, slow and
-    fast) instead of the nominal -11 %. The delay stays monotonic with a
-    wide margin, but the two segments differ in gain, and part of the
-    full-code figure rests on it (the sink legs carry 1.09 times the nominal
-    current at slow, code 31).
+    The short master was first made of two series pairs of leg fingers, and
+    is now one pair (section 2.10); its mismatch cannot reverse the step
+    from code 7 to code 8. With two pairs it carried 25 to 46 % less than
+    two legs at code 8 and 9 to 19 % less at code 31, so the step at 7 to 8
+    was -36 to -54 % instead of the nominal -11 %. With one pair
+    code_boundary reads -40.4 % (rise) and -34.6 % (fall) at slow and
+    -54.2 and -43.2 % at fast (slope code 2). The delay stays monotonic
+    with a wide margin, but the two segments differ in gain, and part of
+    the full-code figure rests on it.
 
 2.10 Master current at full code
     With short masters at half the leg current the line drew 1.041 mW at
@@ -188,6 +191,21 @@ are still open, with the attempts made on each.
     398.0 ps (full_code), with 2 % more power. The select stays in the
     source; the bias kick and the spread it leaves are open (bias_kickback,
     stage_spread in signoff/pending).
+
+2.12 Stage spread from the bias kick
+    With mismatch off the stages of the line still differ: at code 3, tt,
+    the stage sigma is 1.16 % rising and 1.79 % falling (mismatch with
+    mismatch off), in a pattern that follows where the other stages'
+    edges fall in the cycle, not a gradient. In a one-off deck of
+    line_code3 at tt with VBN and VBP held by ideal sources at their
+    operating points the same line gives 0.26 and 0.48 %, so about three
+    quarters of the spread is the kick that the switching legs put on the
+    shared bias lines (5.1 mV of VBN and 9.5 mV of VBP ripple at code 3,
+    tt). More decoupling would lower the ripple in proportion but lengthen
+    the recovery of section 4.9 in proportion too; the select in the drain
+    (section 2.11) cut the ripple by a fifth at the cost of the full-code
+    row. The spread is open (stage_spread, bias_kickback in
+    signoff/pending).
 
 3. Delay Cell
 -------------
@@ -272,7 +290,10 @@ are still open, with the attempts made on each.
     gmin, KLU, abstol and integration order moved the stop without
     removing it. Every bench now runs at reltol = 1e-5 (abstol 100 pA, gear,
     KLU) and every line bench holds its step to 100 ps. This lowers the odds
-    of the stop and does not remove its cause. The separate mismatch deck
+    of the stop and does not remove its cause: on the final netlist mismatch
+    seed 7 still stops at a stage flip 264 ns into the run, with the step
+    at 1.25e-22 s and CLK named, so stage_mismatch has nine of its ten
+    figures. The separate mismatch deck
     and the 250 ps steps of lowest_code and mismatch are gone; mismatch runs
     the code-3 deck. At reltol = 1e-4 every stage delay read 0.6 to 1.5 %
     low. The bench step_control runs the code-3 line at the 100 ps step and
@@ -295,9 +316,9 @@ are still open, with the attempts made on each.
     writes it beside its taps, and the post-processing fails a run whose
     temperature (or supply, in supply_sweep) is not the one it was set to,
     and any two runs of a sweep with identical delays on both edges. Tests
-    line_post-4.5 to 4.9 show each failure. supply_sweep and
-    review_trigger_step set the supply with alterparam before reset, which
-    is the order in which it takes effect.
+    line_post-4.5 to 4.9 show each failure. Each point of the two sweeps is
+    now its own deck, with the point's supply or temperature set after the
+    corner's models (section 4.10).
 
 4.4 Test runner counted a broken file as passed
     tests/all.tcl reported Total 1, Passed 1, Failed 0 and exited 0 for a
@@ -339,21 +360,23 @@ are still open, with the attempts made on each.
 4.7 Control case for the step
     step_control runs the code-3 line at tt twice in one deck, at the 100 ps
     step and at 50 ps with abstol 1 pA, and prints the largest difference of
-    any stage and edge. On the final netlist the run was started once and had not finished
-    when these notes were written, so no figure is given; the agreement within 0.1 % measured on
-    the first cut with this remedy is the only one so far (step_control in
-    signoff/pending).
+    any stage and edge. On the final netlist it was started once and stopped
+    unfinished after about an hour under the full load of the sign-off run,
+    to free the cores, so no figure is given; the agreement within 0.1 %
+    measured on the first cut with this remedy is the only one so far
+    (step_control in signoff/pending).
 
 4.8 Sign-off run time
-    The whole sign-off run of .ci/run took 91 minutes on 8 cores against the
-    30 minutes aimed at. The second leg segment, its select switch and
-    cascode, the dummy and load stages and the larger DAC made each time
-    point about twice as costly as in the first cut, and the 100 ps step
-    holds for the whole run. A code-3 point of the sweeps takes about 16
-    minutes under the full load, so temperature_sweep, which runs its five
-    temperatures in sequence, sets the length of the run; its limit and
-    supply_sweep's are raised to 90 minutes and lowest_code's to 60. The
-    30-minute aim is open in signoff/pending (ci_time).
+    The sign-off run of .ci/run took 91 minutes on 8 cores with the sweeps
+    running their points in sequence; temperature_sweep alone took 64 to
+    70 minutes. The benches now start from the operating point (section
+    4.9) and the sweeps run their points side by side (section 4.10), so no
+    single run sets the length any more, but the warm-up cycles that the
+    recovery of VBN needs grew, and the work in the run is about 560
+    core-minutes: the run took about 100 minutes. Each sweep's five or three points
+    load the cores beyond signoff's eight jobs, so every run's limit is
+    raised to cover a whole sign-off run. The 30-minute aim is open in
+    signoff/pending (ci_time).
 
 4.9 First cycles after the operating point
     Every line bench now starts from the DC operating point with the clock
@@ -368,7 +391,7 @@ are still open, with the attempts made on each.
     lines written out). The hold never covered this, which is why the
     sweeps withheld their figures at 105 C. The code-3 sweeps now wait 45
     cycles before their window, mismatch and supply_noise 35, full_code 110
-    (section 2.10) and lowest_code 22 after its two stops.
+    (section 2.10) and lowest_code 28 after its two stops.
 
 4.10 Sweep points side by side
     supply_sweep and temperature_sweep ran their points one after another
@@ -384,20 +407,24 @@ are still open, with the attempts made on each.
 -------------------------
 
 5.1 Code 0 at the fast corner
-    The row asks for 4 ns or more at fast, -20 and 105 C. Three leg and cell
-    forms were tried, each in the whole line (lowest_code, fast, schematic):
+    The row asks for 4 ns or more at fast, -20 and 105 C. Four leg, cell and
+    reference forms were tried, each in the whole line (lowest_code, fast,
+    schematic):
 
     * single long legs, first cell: 1.84 ns at 105 C and 2.20 ns at -20 C;
     * two-segment legs, first cell: 2787 ps at 105 C and 3313 ps at -20 C;
-    * two-segment legs, redrawn cell: 3840.6 ps at -20 C and 3178.0 ps at 105 C.
+    * two-segment legs, redrawn cell: 3840.6 ps at -20 C and 3178.0 ps at
+      105 C;
+    * the same with the reference's supply slope, the quarter-current short
+      masters and slope code 1: 4080.2 ps at -20 C and 3550.7 ps at
+      105 C, met at -20 C only.
 
-    Code 31 at slow is 363.7 and 366.4 ps (full_code, slow, -20 and 105 C), so the range from code 0 at fast to code
-    31 at slow is 8.7 against 10. The falling half sets the minimum.
-    The slope code is still 2 and has not been chosen from a corner sweep,
-    and the turn-on and flip at code 31 are 50 to 75 ps at slow, so the
-    remaining levers are the slope trim (code 0 falls with temperature at
-    fast) and K per edge; a capacitor switched onto the trigger node is
-    ruled out.
+    Code 31 at slow is 351.1 and 362.1 ps (full_code, slow, -20 and 105 C).
+    The falling half sets the minimum at 105 C, where code 0 at fast falls
+    13 % below its -20 C value: the slope code that balances the code-3
+    drift of the two edges leaves the falling half's own slope in code 0. A
+    capacitor switched onto the trigger node is ruled out, so the row stays
+    open with its best figure.
 
 5.2 Supply sensitivity at code 3
     The row asks for 4 % or less on each edge at every corner. Attempts,
@@ -409,35 +436,61 @@ are still open, with the attempts made on each.
       headroom;
     * two-segment legs, first cell (supply_sweep, tt): -4.41 % rising,
       -6.92 % falling;
-    * two-segment legs, redrawn cell: 5.65 % at tt (rising 4.37, falling 5.65) and 5.68 % at slow (rising 4.62, falling 5.68); no figure at fast, where the bias drifted 0.157 % over the window at 1.08 V and the figures were withheld.
+    * two-segment legs, redrawn cell: 5.65 % at tt (rising 4.37, falling
+      5.65) and 5.68 % at slow (rising 4.62, falling 5.68);
+    * the same with the reference's supply slope (section 1.7): 1.372 % at tt, 1.157 % at slow and 1.007 % at fast, the rising edge worse (falling 0.27 to 0.30 %).
 
-    The rising edge's share from the legs (dead time while the long
-    segment settles and the drain junctions of the trigger node) is about
-    -2.5 to -3 % an edge (section 3.3). The deliberate supply slope of
-    I_unit in the reference is not built yet.
+    Both edges had one sign at every corner, so the slope of IREF cancels
+    most of it; the row is met.
 
 5.3 Power at 250 MHz, code 31
     The first cut drew 0.877 mW at tt. The two-segment legs with the first
-    cell drew 0.953 mW, and with the redrawn cell, whose output and
-    regeneration devices are two to three times wider, 1.041 mW (full_code,
-    tt) against 1.0 mW. The bias tree takes 0.216 mW at tt, code 31, of
-    which the VCN and VCP replicas take about 30 uW; switching them off
-    above code 7 and narrowing the output stage again are the next steps.
+    cell drew 0.953 mW, and with the redrawn cell 1.041 mW (full_code, tt)
+    against 1.0 mW. With the short masters at a quarter of the leg current
+    (section 2.10) full_code reads 0.906 mW at tt, 0.747 and 0.750 mW at
+    slow (-20 and 105 C) and 1.091 mW at fast; the row is met at tt.
 
 5.4 Stage sigma at code 3
     The row asks for 3 % or less in each of ten fixed seeds. The first cut
-    gave 1.24 to 2.23 %. The two-segment legs with the redrawn cell give
-    1.78 to 3.41 % over the ten seeds (mismatch, tt), and seed 8 misses at 3.41 %. The random
-    part is near the budget's 1.5 %; the rest is the systematic spread
-    along the line that shows with mismatch off (stage_spread in
-    signoff/pending), which must be found and removed first.
+    gave 1.24 to 2.23 %. The two-segment legs with the redrawn cell gave
+    1.78 to 3.41 % over the ten seeds (mismatch, tt), seed 8 over. With the
+    reference's supply slope and the quarter-current masters: 1.97 to 2.95 % in nine of the ten seeds; seed 7 has no figure, because ngspice stops on a too small time step at a stage flip 264 ns into the run (section 4.1).
+    With mismatch off the same bench gives 1.16 % rising and 1.79 % falling,
+    three quarters of it from the bias kick (section 2.12); the random part
+    adds to that systematic part, and the falling edge, whose pMOS leg has
+    half the gate area of the sink leg, is the worse one.
 
-5.5 Temperature drift without a figure
+5.5 Temperature drift at code 3
     The row was met on the first cut (3.49, 3.14 and 3.65 % at tt, slow and
-    fast, with the simulator remedy). In the sign-off run of the final
-    netlist VBN still drifts 0.137 % (tt), 0.132 % (slow) and 0.148 % (fast) over the counted window at 105 C,
-    so temperature_sweep withholds its figures at every corner. The drift
-    of the bias grows with temperature (0.04 % at -20 C, 0.09 % at 60 C)
-    and is a slow tail of VBN after the 2.5 us hold. Read with that drift,
-    the sweep gives 3.92 % at tt, 3.05 % at slow and 4.47 % at fast, the falling edge worse in each (rising 0.37, 0.71 and 1.24 %), so the falling half's slope (falling_slope) would still miss 4 % at fast. The hold or the warm-up at code 3 must grow, or the tail must be
-    found in the DAC.
+    fast). The two-segment legs with the redrawn cell had no figure: VBN
+    still drifted 0.13 to 0.15 % over the window at 105 C after the 2.5 us
+    hold, because the first edges after a long idle time draw VBN down
+    (section 4.9); read anyway, the falling edge gave 3.92, 3.05 and
+    4.47 %, the rising edge at most 1.24 %. With slope code 2 and the
+    reference's supply slope, temperature_sweep at tt read 3.39 % (falling;
+    rising 0.23 %). The falling half trips on the nMOS threshold, which the
+    reference does not follow, so the slope code was chosen to share the
+    drift between the edges: reference_slopes gives IREF -3.9 % (code 2) and
+    -6.5 % (code 1) at 105 C against 27 C at tt, and code 1 turns the
+    rising edge's flat curve positive and cuts the falling one. Code 1 is
+    the line's slope code; the core and trim copies of the reference are
+    1.067 times wider, so that IREF at code 1 is the 10.06 uA that code 2
+    gave. temperature_sweep: 2.075 % at tt (falling; rising 1.841 %), 3.221 % at slow (rising, at 105 C) and 3.376 % at fast (falling, at 105 C), met; the stretch row (2 %) is missed.
+
+5.6 Supply noise at code 3
+    The row asks for 2 % or less peak to peak of the line delay with a
+    50 mV, 7 MHz sine on VDD. The first cut gave 2.34 % and the redrawn cell
+    2.665 % (supply_noise, tt). With the reference's supply slope, which
+    cancels the static slope, supply_noise reads 2.861 % (falling edge;
+    rising 2.314 %). A fit of each cycle's line delay to the sine gives
+    1.42 % amplitude on the falling edge and 1.13 % on the rising edge,
+    nearly in opposite phase to VDD (153 to 160 degrees): the delay moves
+    about 2.4 times as much as the cell's own static slope would give, and
+    the reference's slope reaches the legs through the decoupled bias
+    lines, which recover with a time constant near 125 ns (section 4.9,
+    105 C), too slowly to cancel it at 7 MHz. The
+    first supply_noise run on this netlist also withheld its figure,
+    because the bias lines follow the sine and the drift check compared
+    two single cycles at different phases; the check now takes each mean
+    over a whole sine period (benches/supply_noise.sp). The row is open.
+

@@ -45,11 +45,11 @@ following table.
      - high
      - Two segments per side: a long cascoded one for codes 0 to 7, a short
        one for codes 8 to 31.
-     - full_code, slow: 363.7 ps (-20 C) and 366.4 ps (105 C) against
+     - full_code, slow: 351.1 ps (-20 C) and 362.1 ps (105 C) against
        400 ps, met. The least leg Vds - Vdsat at the driven node's
-       switching point is 14 mV (-20 C) and -24 mV (105 C): the short
+       switching point is -18.7 mV (-20 C) and -42.9 mV (105 C): the short
        segment leaves saturation only once regeneration has taken the
-       trigger node. mismatch, tt: 1.78 to 3.41 % over ten seeds, seed 8 over 3 %.
+       trigger node. mismatch, tt: 1.97 to 2.95 % in nine of the ten seeds; seed 7 has no figure, because ngspice stops on a too small time step at a stage flip 264 ns into the run (section 4.1).
    * - R3
      - Drain-induced barrier lowering of minimum-length trip devices moves
        the trip level with supply.
@@ -65,8 +65,11 @@ following table.
      - high
      - An amplifier forces the pMOS Vsg across rppd, with long-channel
        inputs.
-     - reference_headroom, slow: 20.5 mV, met. Crossings (section 5): 8.5 mV at
-       ss, 105 C, 1.08 V, the least of all.
+     - reference_headroom, slow: 2.07 mV, met. The supply-slope branch added
+       since (MPV, RV, MPI) took current from the summing diode and cut the
+       margin from 20.5 mV: the least device is now MPS at slope code 3.
+       Crossings (section 5): -11.5 mV at ff, 1.32 V, 105 C, wcs with slope
+       code 0 (MPSC); open in signoff/pending (crossings).
    * - R5
      - Start-up and stability figures that pass a dead or half-started
        reference, and a phase margin taken on a loop that never crosses
@@ -77,9 +80,9 @@ following table.
        and IREF to core, and that run lies in windows that hold at every
        corner; phase margin on the amplifier loop, PTAT loop gain printed
        apart.
-     - reference_startup: started = 1 at tt, slow and fast, 16 of 16 runs each. The planted fault
-       reference_injector_on_vn (the PTAT injector's drain on vn) prints
-       started = 0 at tt. reference_loop: 67.2, 69.1 and 69.8 degrees at tt, slow and fast; PTAT loop gain 0.46.
+     - reference_startup: 1 at tt, slow and fast, met. The planted fault
+       reference_injector_on_vn (the PTAT injector's drain on vn) fails
+       the row (faults in the sign-off run). reference_loop: 67.2, 69.1 and 69.8 deg at tt, slow and fast, met.
    * - R6
      - The turn-on term grows as I^(-2/3) and was taken as small and fixed.
      - medium
@@ -91,31 +94,32 @@ following table.
      - Warm-up shorter than bias settling reads code 0 long and mismatch
        high.
      - medium
-     - The clock is held for 2 us (2.5 us at code 3) after the supply ramp,
-       which the measured settling of 2.09 us (code 0, slow) sets; bias drift
-       printed and figures withheld above 0.1 %.
-     - Every line bench prints its drift (up to 0.157 % in the sign-off run,
-       which withheld supply_sweep at fast and temperature_sweep). Stage sigma with mismatch off was not rerun on the final cut;
-       from the supply_sweep taps of the two-segment legs with the first
-       cell it was 1.13 % (rise) and 2.84 % (fall) at tt against 0.2 %, with
-       the falling delay falling steadily from stage 3 to stage 8. Open in
-       signoff/pending (stage_spread).
+     - The line starts from its operating point, and each bench counts
+       warm-up cycles until VBN has recovered from the first edges (time
+       constant near 125 ns at 105 C, code 3); bias drift printed and
+       figures withheld above 0.1 %.
+     - Every line bench prints its drift: at most 0.060 % in the sign-off run.
+       Stage sigma with mismatch off (mismatch --samples 0, tt): 1.16 %
+       rising and 1.79 % falling against 0.2 %, three quarters of it from
+       the bias kick (0.26 and 0.48 % with VBN and VBP held ideal). Open
+       in signoff/pending (stage_spread).
    * - R8
      - Kickback of switching legs onto VBN and VBP.
      - medium
      - MOS decoupling of 960 um2 on VBN, 480 um2 on VBP and 80 um2 on VCN
        and VCP, sized from the measured kick and the settling it costs.
      - review_kickback: one stage moves another's current 0.56 % (sink) and
-       0.59 % (source) at code 3, tt, against 0.3 %, and 0.28 % at code 0;
-       ripple 0.75 to 1.25 mV at code 3, tt, and up to 7.4 mV on VBP at
-       code 0 (lowest_code). Open in signoff/pending (bias_kickback).
+       0.59 % (source) at code 3, tt, against 0.3 %; ripple 0.75 to 1.24 mV
+       at code 3, tt, in that bench, and 5.1 mV (VBN) and 9.5 mV (VBP) in the
+       whole line at code 3, tt (mismatch with mismatch off). Open in
+       signoff/pending (bias_kickback).
    * - R9
      - Armed trigger nodes leak away while the clock is stopped.
      - medium
      - Every armed trigger node is held by a conducting leg or precharge
        device in both clock states.
      - lowest_code stops the clock 1 us high and 1 us low before its
-       counted window: 0 edge errors at tt, slow and fast (-20 and 105 C).
+       counted window: 0 at tt, slow and fast (-20 and 105 C).
 
 2. Second Review
 ----------------
@@ -137,26 +141,30 @@ table.
        its current, which adds delay beyond the ramp of the budget.
      - high
      - Short segment for codes 8 to 31 (N1).
-     - full_code, slow: trigger-node excursion 36 mV (-20 C) and 29 mV
-       (105 C) against 352 mV at tt with the first cut; stage delay 363.7
-       and 366.4 ps, met.
+     - full_code, slow: trigger-node excursion 36.9 mV (-20 C) and 29.3 mV
+       (105 C) against 352 mV at tt with the first cut; stage delay 351.1
+       and 362.1 ps, met.
    * - S2
      - The cascoded DAC has little headroom under the master source at code
        31 at the slow process and 1.08 V.
      - high
-     - DAC units at half density, VCN from a diode over rppd, NCASCODE fed
-       from PG; the own row dac_headroom prints the least margin.
-     - dac_headroom, slow, from current_reference: 13.8 mV (-20 C) and
-       2.0 mV (105 C), met with little to spare.
+     - DAC units at a quarter of a leg unit above code 7, VCN from a diode
+       over rppd, NCASCODE fed from PG by three units; the own row
+       dac_headroom prints the least margin.
+     - dac_headroom, slow, from current_reference: 8.1 mV (-20 C) and
+       3.0 mV (105 C), met with little to spare. At ff, 105 C the sink
+       master's cascode is 45.2 mV into triode at code 7 (section 5).
    * - S3
      - Decoupling for 0.3 % kickback makes the bias settle far slower than
        the plan's 1 to 2 us.
      - medium
      - Decoupling cut to 960 and 480 um2 on VBN and VBP, and the DAC's
-       units doubled at codes 0 to 7 for a faster master; the kick target is
-       traded for the settling (R8).
+       units at a whole leg unit at codes 0 to 7 for a faster master; the
+       kick target is traded for the settling (R8).
      - Settling to 0.1 % after the ramp: 2.09 us at code 0, slow, 1.58 us at
-       code 3, slow (whole line, clock held, probe).
+       code 3, slow (whole line, clock held, probe, two-segment legs);
+       review_kickback, tt: 1.25 us. The benches now start from the
+       operating point.
    * - S4
      - A mean over eight stages hides a single stage outside the delay
        limits, and Q8 drives a smaller load than the other outputs.
@@ -189,8 +197,8 @@ probes. Its findings are listed in the following table.
      - high
      - Two segments per side behind one rail-end switch, the short one
        (8/0.3 um n, 12/0.2 um p) for codes 8 to 31.
-     - full_code, slow: 363.7 ps (-20 C), 366.4 ps (105 C), met; trigger
-       excursion 36 and 29 mV.
+     - full_code, slow: 351.1 ps (-20 C), 362.1 ps (105 C), met; trigger
+       excursion 36.9 and 29.3 mV.
    * - N2
      - A weakly inverted leg's DIBL makes code 0 short and moves code 3 by
        6.5 to 10 % over the supply.
@@ -198,35 +206,42 @@ probes. Its findings are listed in the following table.
      - Long segment cascoded, its master cascoded the same way, cascode
        bias from a replica.
      - DC probe, code 3, tt: leg current moves 2.1 % (sink) and 1.9 %
-       (source) over 1.08 to 1.32 V. supply_sweep: 5.65 % at tt (rising 4.37, falling 5.65) and 5.68 % at slow (rising 4.62, falling 5.68); no figure at fast, where the bias drifted 0.157 % over the window at 1.08 V and the figures were withheld.
+       (source) over 1.08 to 1.32 V. supply_sweep, with the reference's
+       supply slope of N15: 1.372 % (tt), 1.157 % (slow), 1.007 % (fast), met.
    * - N3
      - Range: code 0 at fast is less than ten times code 31 at slow.
      - high
-     - Short segment and faster cell at code 31; slope code not yet chosen
-       from a corner sweep.
-     - lowest_code at fast: 3840.6 ps (-20 C) and 3178.0 ps (105 C); with 366.4 ps at slow the ratio is
-       8.7. Open in signoff/pending (delay_lowest_code).
+     - Short segment and faster cell at code 31; slope code 1, chosen for
+       the code-3 drift (N18).
+     - lowest_code at fast: 4080.2 ps (-20 C), 3550.7 ps (105 C), missed at 105 C. Open in signoff/pending
+       (delay_lowest_code).
    * - N4
      - The temperature sweep never changed temperature.
      - high
-     - Temperature set after reset, read back from the simulator and
-       written beside the taps; identical runs and a wrong temperature fail
-       the post.
-     - temperature_sweep reads back -20, 0, 27, 60 and 105 C in every run at every corner. Tests line_post-4.5 to 4.9.
+     - Each point is its own deck with its temperature set after the
+       corner's models, read back from the simulator and written beside the
+       taps; identical runs and a wrong temperature fail the post.
+     - temperature_sweep reads back -20, 0, 27, 60 and 105 C in every run at
+       every corner. Tests line_post-4.5 to 4.9 and sweep-2.1.
    * - N5
      - Simulator stops on a NaN at a stage flip left six rows without a
        figure.
      - high
      - reltol 1e-5 and a 100 ps maximum step in every line bench; one deck
        for line_code3 and mismatch.
-     - No run of the sign-off stopped on the simulator; supply_sweep at fast and temperature_sweep lack figures for bias drift, not for a stop. step_control on the final netlist has no figure yet.
+     - One run of the sign-off stops on the simulator: mismatch seed 7, on
+       a too small time step at a stage flip 264 ns into the run, so
+       stage_mismatch lacks one of its ten figures (signoff/pending).
+       step_control on the final netlist was started and stopped unfinished
+       to free the cores for the sign-off run; it has no figure.
    * - N6
      - The falling edge moves -4.1 to -6.8 % over the supply range.
      - high
      - MP2, MN1, MPQ and MNQ enlarged for a faster flip and output; the
        feed-through is left in, because it offsets the slope.
      - cell_probe, code 3: falling edge -4.78 % (tt), -7.44 % (slow),
-       -3.74 % (fast); rising -2.8 to -3.8 %. supply_sweep: 5.65 % at tt (rising 4.37, falling 5.65) and 5.68 % at slow (rising 4.62, falling 5.68); no figure at fast, where the bias drifted 0.157 % over the window at 1.08 V and the figures were withheld. Open.
+       -3.74 % (fast); rising -2.8 to -3.8 %. supply_sweep, with the
+       reference's supply slope (N15): 1.372 % (tt), 1.157 % (slow), 1.007 % (fast), met.
    * - N7
      - Ratioed reset depends on the nMOS/pMOS ratio.
      - medium
@@ -244,28 +259,30 @@ probes. Its findings are listed in the following table.
      - medium
      - dac_headroom and review_kickback run from current_reference; masters
        switch geometry with the legs at 7/8, from one size table.
-     - dac_headroom, slow: 13.8 and 2.0 mV, met.
+     - dac_headroom, slow: 8.1 and 3.0 mV, met.
    * - N10
      - The Tcl runner counts a broken test file as passed.
      - medium
      - The runner counts the tests written and fails on a test-file error.
      - Planted case broken_test_file ([[fault]], command tclsh
-       tests/all.tcl): 28 of 49 tests ran, exit 1.
+       tests/all.tcl): the runner reports that fewer tests ran than are
+       written and exits 1 (faults in the sign-off run).
    * - N11
      - Decoupling makes every bench wait 3 to 4 us and CI passes 30
        minutes.
      - medium
-     - Decoupling cut, bench settling 2 to 2.5 us, code-0 bench cut to 30
-       cycles.
-     - .ci/run: 91 minutes on 8 cores, over the 30 minutes; the netlist grew
-       with the second segment and the dummy stage. Open in signoff/pending
+     - Decoupling cut; the benches start from the operating point; the
+       sweeps run their points side by side.
+     - .ci/run: about 100 minutes on 8 cores, over the 30 minutes; the warm-up after
+       the first edges and the 100 ps step set it. Open in signoff/pending
        (ci_time).
    * - N12
      - Margins and the ramp split were read 0.4 V from the rail.
      - low
      - Split and margins at the driven node's switching point.
      - full_code and lowest_code print them; power at every corner:
-       1.041 mW at tt, 0.848 and 0.864 mW at slow (-20 and 105 C), 1.271 mW at fast.
+       0.906 mW at tt, 0.747 and 0.750 mW at slow (-20 and 105 C), 1.091 mW
+       at fast.
 
 4. Review of the Changed Plan
 -----------------------------
@@ -287,50 +304,53 @@ measured figures. Its findings are listed in the following table.
      - With TAP0 on D0, TAP0 to TAP1 spans two cells.
      - high
      - TAP0 is buffered from the dummy's output Q0.
-     - full_code, slow: 363.7 ps, a single stage.
+     - full_code, slow: 351.1 ps, a single stage.
    * - N14
      - The full-code budget does not follow from the code-0 budget.
      - high
      - K set by the full-code row; code 0 at fast follows and is the row
        left pending.
-     - full_code, slow, met; lowest_code, fast: 3840.6 ps (-20 C) and 3178.0 ps (105 C), pending.
+     - full_code, slow, met; lowest_code, fast: 4080.2 ps (-20 C), 3550.7 ps (105 C), missed at 105 C, pending.
    * - N15
      - The supply budget does not close on the probe.
      - high
-     - A deliberate supply slope of I_unit in the reference is not built
-       yet; the falling edge's slope differs by corner (-3.7 to -7.4 % in
-       cell_probe), so one slope cannot cancel it at every corner.
-     - supply_sweep: 5.65 % at tt (rising 4.37, falling 5.65) and 5.68 % at slow (rising 4.62, falling 5.68); no figure at fast, where the bias drifted 0.157 % over the window at 1.08 V and the figures were withheld. Open.
+     - MPV over RV takes (VDD - Vsg)/RV/2 from the reference's summing
+       node, so IREF falls as VDD rises.
+     - reference_slopes, slope code 1: IREF -5.89 % (tt), -5.68 % (slow),
+       -6.25 % (fast) from 1.08 to 1.32 V. supply_sweep: 1.372 % (tt), 1.157 % (slow), 1.007 % (fast), met.
    * - N16
      - Power of the bias tree and the tenth cell.
      - medium
-     - Masters at half the leg current above code 7.
-     - full_code: 1.041 mW at tt, 0.848 and 0.864 mW at slow (-20 and 105 C), 1.271 mW at fast. The power row is missed at tt; open in
-       signoff/pending.
+     - Short masters at a quarter of the leg current above code 7.
+     - full_code: 0.906 mW at tt, met; 0.747 and 0.750 mW at slow (-20 and
+       105 C), 1.091 mW at fast.
    * - N17
      - A gate-selected segment lets gate charge set its current and leaks
        when deselected.
      - high
      - Segments selected by static switches in their sources; gates on
        the bias lines.
-     - lowest_code at fast, 105 C, 0 edge errors; code_boundary: step at
-       7 to 8 of -41 % (rise) and -36 % (fall) at slow, -54 and -44 % at
-       fast, monotonic.
+     - lowest_code at fast, 0 edge errors; code_boundary with the quarter
+       masters: step at 7 to 8 of -40.4 % (rise) and -34.6 % (fall) at
+       slow, -54.2 and -43.2 % at fast, monotonic.
    * - N18
      - The falling half trips on the nMOS threshold, which the reference
        does not follow.
      - medium
-     - Not built: the slope code stays 2 and no nMOS-tracking source exists
-       yet.
-     - temperature_sweep, read with the bias still drifting: falling edge 3.92 % (tt), 3.05 % (slow), 4.47 % (fast), rising 0.37 to 1.24 %. Open in signoff/pending
-       (falling_slope).
+     - Slope code 1 balances the two edges: the rising edge, which the
+       reference follows, takes a positive slope, the falling one a smaller
+       negative one. No nMOS-tracking source is built.
+     - temperature_sweep: 2.075 % (tt), 3.221 % (slow), 3.376 % (fast), met. Open in signoff/pending (falling_slope,
+       slope_trim).
 
 5. Crossings
 ------------
 
 The shortest bench of each block was run once, outside sign-off, at the
 crossings of the specification's ranges (review/crossings.toml, run with
-signoff sim). The results are listed in the following table.
+signoff sim) on the final reference and DAC. dac_headroom takes its row's
+two temperatures, -20 and 105 C, at each crossing's process, supply and
+passives. The results are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -341,33 +361,38 @@ signoff sim). The results are listed in the following table.
    * - slow and hot
      - ss, 1.08 V, 105 C, wcs
      - reference_startup started = 1; reference_headroom 8.5 mV;
-       reference_loop 74.2 deg
+       reference_loop 74.3 deg; dac_headroom 8.2 mV (-20 C), 2.8 mV (105 C)
    * - fast and cold
      - ff, 1.32 V, -20 C, bcs
-     - reference_startup started = 1; reference_headroom 43.4 mV;
-       reference_loop 61.4 deg
+     - reference_startup started = 1; reference_headroom 41.8 mV;
+       reference_loop 61.5 deg; dac_headroom 27.3 mV (-20 C), -45.2 mV
+       (105 C, code 7)
    * - fast and hot at low supply
      - ff, 1.08 V, 105 C, bcs
-     - reference_startup started = 1; reference_headroom 11.1 mV;
-       reference_loop 72.8 deg
+     - reference_startup started = 1; reference_headroom 12.3 mV;
+       reference_loop 72.8 deg; dac_headroom 20.3 mV (-20 C), -45.7 mV
+       (105 C, code 7)
    * - passives against transistors
      - ss, 1.08 V, -20 C, bcs
-     - reference_startup started = 1; reference_headroom 27.2 mV;
-       reference_loop 70.4 deg
+     - reference_startup started = 1; reference_headroom 4.9 mV;
+       reference_loop 70.4 deg; dac_headroom 3.6 mV (-20 C), -58.8 mV
+       (105 C, code 31)
    * - passives against transistors
      - ff, 1.32 V, 105 C, wcs
-     - reference_startup started = 1; reference_headroom 10.6 mV;
-       reference_loop 68.8 deg
+     - reference_startup started = 1; reference_headroom -11.5 mV (slope
+       code 0, MPSC; +15.3 mV at code 1); reference_loop 68.9 deg;
+       dac_headroom 24.5 mV (-20 C), -51.4 mV (105 C, code 7)
    * - skewed process
      - sf and fs, 1.20 V and 1.08 V, 27 C and -20 C
      - cell_probe (two-segment legs, bench bias): every edge passes on
        code 31 and on code 3 at three supplies; code 31 at 1.08 V, -20 C
        reads 371.8 / 498.6 ps (sf) and 386.1 / 488.8 ps (fs), rise / fall
 
-The reference benches ran on the first-cut reference, which is unchanged
-but for its drawing. dac_headroom, cell_probe at the five crossings of the
-ranges, and full_code at sf and fs on the whole line were not run; they
-stand in signoff/pending (crossings).
+At ff and 105 C the sink master's cascode runs into triode at code 7 in
+every case; the design before the last DAC change read -64.8 mV there
+(dac_headroom, fast). The misses, cell_probe at the five crossings and
+full_code at sf and fs on the whole line stand in signoff/pending
+(crossings).
 
 6. Runs
 -------
@@ -386,25 +411,28 @@ are schematic netlists.
        dac_headroom
      - every corner of their rows
      - sign-off run of .ci/run on the final netlist
+   * - reference_slopes, review_kickback
+     - tt (reference_slopes also slow and fast)
+     - once, final netlist
+   * - mismatch with mismatch off (--samples 0)
+     - tt, 100 MHz
+     - once, final netlist
+   * - code_boundary
+     - slow, fast
+     - once, quarter-current masters, slope code 2
    * - review_trigger_step, review_trip_threshold
      - tt
      - once, redrawn cell with the first cut's single legs
-   * - review_kickback
-     - tt, slow, fast (code 3); tt, slow (codes 0 and 31)
-     - once, two-segment legs
-   * - code_boundary
-     - slow, fast
-     - once, two-segment legs, first cell
    * - cell_probe
      - tt, slow, fast, sf, fs; sf and fs at 1.08 V, -20 C
      - once, redrawn cell
    * - step_control
      - tt
-     - started once, not finished
-   * - reference_startup, reference_headroom, reference_loop
+     - started on the final netlist, stopped unfinished
+   * - reference_startup, reference_headroom, reference_loop, dac_headroom
      - the five crossings of section 5
-     - once, make crossings (reference part)
+     - once, final reference and DAC
 
-Not run on the final netlist: mismatch with mismatch off at 80, 100 and
-125 MHz, supply_noise without its sine, review_kickback and code_boundary
-with the redrawn cell, and the crossings of the line benches.
+Not run on the final netlist: mismatch with mismatch off at 80 and 125 MHz,
+supply_noise without its sine, cell_probe, review_trigger_step and
+review_trip_threshold, and the crossings of the line benches.

@@ -32,34 +32,34 @@ fast part alone.
 -----------------
 
 The terms below were measured on stage 4 of the whole line by full_code
-(code 31, 250 MHz) and lowest_code (code 0, 25 MHz) in the sign-off run of
-the two-segment legs and the redrawn cell, schematic netlist. The stage
-delay is the largest (code 31) or smallest (code 0) mean delay of any stage
-and edge over the ten counted cycles. All values are in ps.
+(code 31, 250 MHz) and lowest_code (code 0, 25 MHz) in the sign-off run,
+schematic netlist, slope code 1. The stage delay is the largest (code 31)
+or smallest (code 0) mean delay of any stage and edge over the ten counted
+cycles. All values are in ps.
 
 ====== =========== ==== ========= ============ ========= ========= ============ ========= ===========
 Bench  Corner      Code Rise ramp Rise turn-on Rise flip Fall ramp Fall turn-on Fall flip Stage delay
 ====== =========== ==== ========= ============ ========= ========= ============ ========= ===========
-full   tt          31   225       30           8         217       35           39        301.4 max
-full   slow, -20 C 31   271       29           20        273       33           52        363.7 max
-full   slow, 105 C 31   274       34           11        274       40           46        366.4 max
-full   fast        31   188       35           -2        177       41           26        256.7 max
-lowest tt          0    4104      498          122       3838      523          100       4316.0 min
-lowest slow        0    4875      432          279       4832      524          237       5317.2 min
-lowest fast, -20 C 0    3721      468          55        3456      424          56        3840.6 min
-lowest fast, 105 C 0    3221      506          25        2755      423          49        3178.0 min
+full   tt          31   226       31           8         220       36           39        304.3 max
+full   slow, -20 C 31   255       27           18        264       32           50        351.1 max
+full   slow, 105 C 31   269       33           10        272       40           45        362.1 max
+full   fast        31   204       38           -1        191       45           28        275.0 max
+lowest tt          0    4139      503          121       3866      525          99        4336.8 min
+lowest slow        0    4512      404          269       4458      492          232       4983.9 min
+lowest fast, -20 C 0    3984      500          55        3729      461          56        4080.2 min
+lowest fast, 105 C 0    3600      563          25        3065      480          49        3550.7 min
 ====== =========== ==== ========= ============ ========= ========= ============ ========= ===========
 
 A negative flip means that the output crossed half the supply before the
 driven node did: the output pMOS is driven by the trigger node itself, so at
 the fast corner the output can switch while XA is still rising.
 
-The code-0 delay is set by the ramp, which is 85 to 92 % of the stage at
-every corner. At code 31 the ramp is still three quarters of the stage,
-because the short segment's channel charge and the drain junctions on the
-trigger node are part of C_T; turn-on and flip together are 50 to 75 ps at
-slow. The peak excursion of a trigger node beyond its rail is 29 to 36 mV at
-code 31, slow, against 352 mV with the first cut's single long leg.
+The code-0 delay is set by the ramp, which is 85 to 88 % of the stage at
+every corner. At code 31 the ramp is still three quarters of the stage, because the
+short segment's channel charge and the drain junctions on the trigger node
+are part of C_T; turn-on and flip together are 45 to 85 ps at slow. The peak
+excursion of a trigger node beyond its rail is 29 to 37 mV at code 31,
+slow, against 352 mV with the first cut's single long leg.
 
 3. Split of Each Limit
 ----------------------
@@ -71,20 +71,20 @@ measured figure and its run.
 ============================ ========= ============================================== ==========================================
 Row                          Limit     Allocation                                     Measured (schematic)
 ============================ ========= ============================================== ==========================================
-Full-code delay, slow        400 ps    ramp and turn-on 300, flip 30, input 10,       363.7 ps (-20 C), 366.4 ps (105 C),
+Full-code delay, slow        400 ps    ramp and turn-on 300, flip 30, input 10,       351.1 ps (-20 C), 362.1 ps (105 C),
                                        extracted wiring 30, margin 30                 full_code; met
-Code-0 delay, fast           4 ns      ramp 3.4 ns, turn-on 0.5 ns, flip 0.1 ns,      3840.6 ps (-20 C), 3178.0 ps (105 C),
-                                       drift of code 0 within 6 %                     lowest_code; missed
-Supply, 1.08 to 1.32 V       4 %       per edge: trip-device DIBL 0.5, turn-on and    5.65 % (tt), 5.68 % (slow), falling edge
-                                       flip 1.0, feed-through 0.5, legs 0.5,          worse, supply_sweep; no figure at fast;
-                                       reference 0.5, margin 1.0                      missed
-Temperature, -20 to 105 C    4 %       ramp after trim 1.0, turn-on after trim 1.2,   no figure (bias drift); 3.92, 3.05 and
-                                       flip 0.5, mirrors 0.3, margin 1.0              4.47 % read with the drift; missed
-Stage sigma, code 3          3 %       local leg 1.1, trip Vt 0.7, turn-on 0.4,       1.78 to 3.41 %, mismatch, ten seeds;
-                                       C_T 0.3, layout 0.5, bias kickback 0.3         missed in seed 8
-Supply noise, 7 MHz          2 % p-p   static slope 0.8, bias coupling 0.4,           2.665 %, supply_noise, tt; missed
+Code-0 delay, fast           4 ns      ramp 3.4 ns, turn-on 0.5 ns, flip 0.1 ns,      4080.2 ps (-20 C), 3550.7 ps (105 C),
+                                       drift of code 0 within 6 %                     lowest_code; missed at 105 C
+Supply, 1.08 to 1.32 V       4 %       per edge: trip-device DIBL 0.5, turn-on and    1.372 % (tt), 1.157 % (slow), 1.007 % (fast), rising edge worse, supply_sweep; met
+                                       flip 1.0, feed-through 0.5, legs 0.5,
+                                       reference slope -2.5 to -3, margin 1.0
+Temperature, -20 to 105 C    4 %       ramp after trim 1.0, turn-on after trim 1.2,   2.075 % (tt), 3.221 % (slow), 3.376 % (fast), temperature_sweep; met
+                                       flip 0.5, mirrors 0.3, margin 1.0
+Stage sigma, code 3          3 %       local leg 1.1, trip Vt 0.7, turn-on 0.4,       1.97 to 2.95 % in nine seeds, no figure in seed 7 (simulator stop); mismatch; open
+                                       C_T 0.3, layout 0.5, bias kickback 0.3
+Supply noise, 7 MHz          2 % p-p   static slope 0.8, bias coupling 0.4,           2.861 %, missed (rising 2.314 %)_BUDGET
                                        receiver 0.1, margin 0.7
-Power, 250 MHz, full code    1.0 mW    bias tree 0.22, ten cells 0.55, restorers      1.041 mW at tt, full_code; missed
+Power, 250 MHz, full code    1.0 mW    bias tree 0.22, ten cells 0.55, restorers      0.906 mW at tt, full_code; met
                                        and loads 0.10, receiver 0.05, margin 0.08
 Model against transistors    5 %       three-term fit 1.5, block to line              not built
                                        composition 2.0, margin 1.5
@@ -96,23 +96,22 @@ Model against transistors    5 %       three-term fit 1.5, block to line        
 The line departs from the budget in the following ways, each shown by the
 runs named.
 
-* The code-0 delay at fast is 3.18 to 3.84 ns against 4 ns, while code 31
-  at slow meets 400 ps with 34 ps to spare, so the range is 8.7 against the
-  10 that the two rows need together. Code 0 at fast falls 17 % from -20 to
-  105 C, where the budget allows 6 %, because the slope code 2 trims the
-  code-3 drift of the rising edge and the falling half trips on the nMOS
-  threshold, which the reference does not follow.
+* Code 0 at fast is 4080.2 ps at -20 C and 3550.7 ps at 105 C
+  (lowest_code), so the row misses at 105 C. It falls 13 % from -20 to
+  105 C, where the budget allows 6 %: slope code 1 shares the code-3 drift
+  between the two edges, and the falling half, which trips on the nMOS
+  threshold, keeps most of its own slope.
 * The falling edge is the shorter one at code 0 and the longer one at code
-  31, so K per edge is not yet set apart: the falling half's ramp is 15 %
-  shorter than the rising half's at code 0, fast.
-* The falling edge moves more with the supply than its 4 % share. The
-  dead time of the long segment and the drain junctions on the trigger node
-  take about 2.5 to 3 % an edge, against 1.0 % allowed for legs and
-  feed-through together (doc/design_notes.rst, section 3.3).
-* The stages are not alike along the line: the falling delay falls from
-  stage 3 to stage 8 with mismatch off (1.13 % rising and 2.84 % falling
-  stage sigma at tt with the first cell), against the 0.3 % kept for bias
-  kickback. The cause is not yet split out; a shorter high pulse at the
-  later stages, which leaves the long segment's internal nodes less time to
-  recover, is the first suspect.
-* Power is 1.041 mW at tt against 1.0 mW, and 1.271 mW at fast.
+  31, so K per edge is not set apart: the falling half's ramp is 15 %
+  shorter than the rising half's at code 0, fast, 105 C.
+* Both edges shortened as VDD rose, by more than the 4 % share of the cell
+  and legs; the reference now takes a slope of -5.7 to -6.3 % of IREF over
+  the range (reference_slopes), which the budget carries as its own term.
+* The stages are not alike along the line: with mismatch off the stage
+  sigma at code 3, tt, is 1.16 % rising and 1.79 % falling against the
+  0.3 % kept for bias kickback; with VBN and VBP held ideal it is 0.26 and
+  0.48 % (doc/design_notes.rst, section 2.12).
+* The split of the power was measured once at tt, code 31, with the short
+  masters at half the leg current: cell array 0.749 mW, DAC 0.155 mW,
+  reference 0.067 mW, restorers 0.057 mW, receiver 0.015 mW. The quarter
+  masters took the line to 0.906 mW.

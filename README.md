@@ -36,7 +36,7 @@ The ports of the top level, delay_line in spice/delay_line.spice, are listed in 
 |--------------|-----------|-------------------------------------------------------|
 | CLK          | in        | clock, full-swing CMOS                                |
 | CODE0..CODE4 | in        | delay code n, static; each stage runs at n + 1 units  |
-| TRIM0..TRIM1 | in        | temperature-slope trim of the reference, static; code 2 is used |
+| TRIM0..TRIM1 | in        | temperature-slope trim of the reference, static; code 1 is used |
 | TAP0..TAP8   | out       | TAP0 after the dummy stage, TAPk after stage k        |
 | VDD, VSS     | supply    | 1.08 to 1.32 V                                        |
 
@@ -49,22 +49,22 @@ The figures below come from the sign-off run of `.ci/run` (`signoff run signoff/
 | Edges at 250 MHz, code 31, tt     | 0              | 0                                                          | full_code, tt                   |
 | Edges at 250 MHz, code 31         | 0              | 0 at tt, slow (-20 and 105 C) and fast                     | full_code, every corner         |
 | Edges at 25 MHz, code 0           | 0              | 0 at tt, slow and fast (-20 and 105 C)                     | lowest_code, every corner       |
-| Stage delay, code 31              | 400 ps or less | 363.7 ps (-20 C), 366.4 ps (105 C), met                    | full_code, slow                 |
-| Stage delay, code 31 (stretch)    | 250 ps or less | 363.7 and 366.4 ps, missed (gates nothing)                 | full_code, slow                 |
-| Stage delay, code 0               | 4 ns or more   | 3840.6 ps (-20 C), 3178.0 ps (105 C), missed               | lowest_code, fast               |
-| Supply sensitivity, code 3        | 4 % or less    | 5.65 % (tt), 5.68 % (slow), missed; no figure at fast      | supply_sweep, every corner      |
-| Temperature drift, code 3         | 4 % or less    | no figure (bias drift 0.13 to 0.15 % at 105 C), missed     | temperature_sweep, every corner |
-| Temperature drift (stretch)       | 2 % or less    | no figure (gates nothing)                                  | temperature_sweep, every corner |
-| Stage sigma, code 3               | 3 % or less    | 1.78 to 3.41 % over ten seeds, missed in seed 8            | mismatch, tt, ten seeds         |
-| Supply noise, 7 MHz on VDD        | 2 % p-p        | 2.665 %, missed                                            | supply_noise, tt                |
-| Power, 250 MHz, code 31           | 1.0 mW or less | 1.041 mW, missed                                           | full_code, tt                   |
-| Reference headroom                | 0 mV or more   | 20.5 mV, met                                               | reference_headroom, slow        |
+| Stage delay, code 31              | 400 ps or less | 351.1 ps (-20 C), 362.1 ps (105 C), met                    | full_code, slow                 |
+| Stage delay, code 31 (stretch)    | 250 ps or less | 351.1 and 362.1 ps, missed (gates nothing)                 | full_code, slow                 |
+| Stage delay, code 0               | 4 ns or more   | 4080.2 ps (-20 C), 3550.7 ps (105 C), missed at 105 C      | lowest_code, fast               |
+| Supply sensitivity, code 3        | 4 % or less    | 1.372 % (tt), 1.157 % (slow), 1.007 % (fast), met          | supply_sweep, every corner      |
+| Temperature drift, code 3         | 4 % or less    | 2.075 % (tt), 3.221 % (slow), 3.376 % (fast), met          | temperature_sweep, every corner |
+| Temperature drift (stretch)       | 2 % or less    | 2.075, 3.221 and 3.376 %, missed (gates nothing)           | temperature_sweep, every corner |
+| Stage sigma, code 3               | 3 % or less    | 1.97 to 2.95 % in nine seeds; no figure in seed 7, where the simulator stops | mismatch, tt, ten seeds         |
+| Supply noise, 7 MHz on VDD        | 2 % p-p        | 2.861 %, missed (rising 2.314 %)                           | supply_noise, tt                |
+| Power, 250 MHz, code 31           | 1.0 mW or less | 0.906 mW, met                                              | full_code, tt                   |
+| Reference headroom                | 0 mV or more   | 2.07 mV, met                                               | reference_headroom, slow        |
 | Reference start-up                | 1              | 1 at tt, slow and fast, met                                | reference_startup, every corner |
 | Reference phase margin            | 45 deg or more | 67.2, 69.1 and 69.8 deg at tt, slow and fast, met          | reference_loop, every corner    |
 | Model against transistors         | 5 % or less    | model not built                                            | model                           |
-| DAC headroom (own row)            | 0 mV or more   | 13.8 mV (-20 C), 2.0 mV (105 C), met                       | dac_headroom, slow              |
+| DAC headroom (own row)            | 0 mV or more   | 8.1 mV (-20 C), 3.0 mV (105 C), met                        | dac_headroom, slow              |
 
-Power is judged at tt alone and printed at every corner: 1.041 mW at tt, 0.848 and 0.864 mW at slow (-20 and 105 C) and 1.271 mW at fast at 250 MHz on code 31 (full_code). At tt on code 3 the line runs at about 1.68 ns on the rising edge and 1.57 ns on the falling edge a stage (supply_sweep, 1.20 V).
+Power is judged at tt alone and printed at every corner: 0.906 mW at tt, 0.747 and 0.750 mW at slow (-20 and 105 C) and 1.091 mW at fast at 250 MHz on code 31 (full_code). At tt on code 3 the line runs at 1693.1 ps on the rising edge and 1579.2 ps on the falling edge a stage (supply_sweep, tt, 1.20 V).
 
 ## 4. Use
 
@@ -91,8 +91,8 @@ The sources are arranged as listed in the following table.
 | spice/cell_array.spice         | cell array, generated by scripts/generate_cell_array.tcl        |
 | spice/stage_legs.spice         | one stage's legs for block testbenches, generated by scripts/generate_cell_array.tcl |
 | xschem/current_dac.sch         | generated by scripts/draw_current_dac.tcl                  |
-| benches/                       | ngspice decks and the Tcl post-processing of the line benches |
+| benches/                       | ngspice decks, the Tcl post-processing of the line benches and the driver of the two sweeps (sweep.tcl, sweep_point.sp) |
 | review/crossings.toml          | corners of the once-only crossing runs, on top of the sign-off configuration |
-| tests/                         | tcltest tests of the measurement code, planted faults      |
+| tests/                         | tcltest tests of the measurement code and the sweep driver, planted faults |
 | signoff/                       | sign-off configuration, locked limits, pending list        |
 | doc/                           | error budget, design review, design notes                  |
