@@ -373,7 +373,7 @@ are still open, with the attempts made on each.
     4.9) and the sweeps run their points side by side (section 4.10), so no
     single run sets the length any more, but the warm-up cycles that the
     recovery of VBN needs grew, and the work in the run is about 560
-    core-minutes: the run took about 100 minutes. Each sweep's five or three points
+    core-minutes: the run took 88 minutes. Each sweep's five or three points
     load the cores beyond signoff's eight jobs, so every run's limit is
     raised to cover a whole sign-off run. The 30-minute aim is open in
     signoff/pending (ci_time).

@@ -273,7 +273,7 @@ probes. Its findings are listed in the following table.
      - medium
      - Decoupling cut; the benches start from the operating point; the
        sweeps run their points side by side.
-     - .ci/run: about 100 minutes on 8 cores, over the 30 minutes; the warm-up after
+     - .ci/run: 88 minutes on 8 cores, over the 30 minutes; the warm-up after
        the first edges and the 100 ps step set it. Open in signoff/pending
        (ci_time).
    * - N12
