@@ -10,7 +10,7 @@ CONFIG     := signoff/delay_line.toml
 LEAVES     := current_reference current_dac delay_cell input_receiver edge_restorer
 NETLISTS   := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists array drawn tcltest signoff test run review crossings clean
+.PHONY: all netlists array drawn tcltest signoff test run review crossings temperature_long slope_codes clean
 
 all: netlists
 
@@ -79,6 +79,24 @@ review: netlists
 	  signoff sim $(CONFIG) mismatch --corner tt --samples 0 --at period=$$period || exit 1; \
 	done
 	signoff sim $(CONFIG) supply_noise --corner tt --at ripple=0
+
+# five-point temperature sweep, once
+# The sign-off sweep takes -20, 27 and 105 C; this one adds 0 and 60 C at
+# each corner of the temperature row.
+temperature_long: netlists
+	for corner in tt slow fast; do \
+	  signoff sim $(CONFIG) temperature_sweep_long --corner $$corner || exit 1; \
+	done
+
+# slope codes, once
+# Code-3 drift for every slope code at every corner, and code 0 at fast at
+# both temperature ends, from the corners of review/slope_codes.toml.
+SLOPE_CORNERS := $(foreach corner,tt slow fast,$(foreach code,0 1 2 3,$(corner)_code$(code)))
+SLOPE_FAST    := $(foreach code,0 1 2 3,fast_code$(code)_cold fast_code$(code)_hot)
+comma := ,
+slope_codes: netlists
+	signoff sim review/slope_codes.toml temperature_sweep --corner $(subst $() ,$(comma),$(SLOPE_CORNERS))
+	signoff sim review/slope_codes.toml lowest_code --corner $(subst $() ,$(comma),$(SLOPE_FAST))
 
 # crossings of the ranges, once
 # The shortest bench of each block at the crossings of review/crossings.toml.

@@ -3,12 +3,14 @@
 # line_post.tcl -- edge and delay figures of the whole line
 # ============================================================================
 
-set kinds {full_code lowest_code line_code3 mismatch supply_sweep temperature_sweep supply_noise step_control}
+set kinds {full_code lowest_code line_code3 mismatch supply_sweep temperature_sweep temperature_sweep_long
+    supply_noise step_control}
 
 # run label, the window key that holds its condition, and the set value
 set sweeps {
     supply_sweep      {vdd_1p08 {vdd 1.08} vdd_1p20 {vdd 1.20} vdd_1p32 {vdd 1.32}}
-    temperature_sweep {temp_m20 {temp -20} temp_0 {temp 0} temp_27 {temp 27} temp_60 {temp 60} temp_105 {temp 105}}
+    temperature_sweep {temp_m20 {temp -20} temp_27 {temp 27} temp_105 {temp 105}}
+    temperature_sweep_long {temp_m20 {temp -20} temp_0 {temp 0} temp_27 {temp 27} temp_60 {temp 60} temp_105 {temp 105}}
     step_control      {step_100p {} step_50p {}}
 }
 
@@ -543,6 +545,11 @@ proc report_temperature_sweep {runs} {
     figure_pct drift_pct [expr {max($drift(rise), $drift(fall))}]
     figure_pct drift_rise_pct $drift(rise)
     figure_pct drift_fall_pct $drift(fall)
+}
+
+# The long sweep adds 0 and 60 C and is judged the same way.
+proc report_temperature_sweep_long {runs} {
+    report_temperature_sweep $runs
 }
 
 proc report_supply_noise {runs} {

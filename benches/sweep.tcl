@@ -11,7 +11,8 @@
 # sweep, label and set value of each point
 set points {
     supply_sweep      {vdd {vdd_1p08 1.08 vdd_1p20 1.20 vdd_1p32 1.32}}
-    temperature_sweep {temp {temp_m20 -20 temp_0 0 temp_27 27 temp_60 60 temp_105 105}}
+    temperature_sweep {temp {temp_m20 -20 temp_27 27 temp_105 105}}
+    temperature_sweep_long {temp {temp_m20 -20 temp_0 0 temp_27 27 temp_60 60 temp_105 105}}
 }
 
 # slope code unless signoff sets another with --at

@@ -290,10 +290,15 @@ are still open, with the attempts made on each.
     gmin, KLU, abstol and integration order moved the stop without
     removing it. Every bench now runs at reltol = 1e-5 (abstol 100 pA, gear,
     KLU) and every line bench holds its step to 100 ps. This lowers the odds
-    of the stop and does not remove its cause: on the final netlist mismatch
-    seed 7 still stops at a stage flip 264 ns into the run, with the step
-    at 1.25e-22 s and CLK named, so stage_mismatch has nine of its ten
-    figures. The separate mismatch deck
+    of the stop and does not remove its cause: on the netlist of the
+    supply-sloped reference mismatch seed 7 still stopped at a stage flip
+    264 ns into the run, with the step at 1.25e-22 s and CLK named, and a
+    copy of that deck stopped at the same time point. The same copy with
+    rshunt = 1e12, a 1 TOhm resistor from every node to ground (1.2 pA from
+    a node at VDD), ran through the flip and the whole run, and gave a stage
+    sigma of 2.002 %. Seed 1 with and without it gave stage means within
+    0.2 ps of each other (2.072 against 2.074 % stage sigma), so rshunt
+    joins the simulator options of every bench. The separate mismatch deck
     and the 250 ps steps of lowest_code and mismatch are gone; mismatch runs
     the code-3 deck. At reltol = 1e-4 every stage delay read 0.6 to 1.5 %
     low. The bench step_control runs the code-3 line at the 100 ps step and
@@ -360,11 +365,10 @@ are still open, with the attempts made on each.
 4.7 Control case for the step
     step_control runs the code-3 line at tt twice in one deck, at the 100 ps
     step and at 50 ps with abstol 1 pA, and prints the largest difference of
-    any stage and edge. On the final netlist it was started once and stopped
-    unfinished after about an hour under the full load of the sign-off run,
-    to free the cores, so no figure is given; the agreement within 0.1 %
-    measured on the first cut with this remedy is the only one so far
-    (step_control in signoff/pending).
+    any stage and edge. On the netlist with the supply feed-forward and
+    rshunt it reads 0.038 % (falling edge; rising 0.002 %), with a mean
+    rising stage delay of 1695.6 ps in both runs (step_control, tt, signoff
+    sim, once).
 
 4.8 Sign-off run time
     The sign-off run of .ci/run took 91 minutes on 8 cores with the sweeps
@@ -402,6 +406,16 @@ are still open, with the attempts made on each.
     point at once, fails on a run that exits with an error or reports one,
     and then runs the same post. tests/sweep.test checks the decks it
     writes and its failures with a stand-in simulator.
+
+4.11 Three temperatures in the sign-off sweep
+    temperature_sweep ran five temperatures at each corner, 15 of the 45
+    whole-line runs of the sign-off run. In
+    that run every corner's code-3 delay moved monotonically or had its
+    turning point near 27 C, so the largest departure from 27 C fell at
+    -20 or 105 C on both edges (temperature_sweep, tt, slow and fast). The
+    sign-off sweep now takes -20, 27 and 105 C, and `make temperature_long`
+    runs the five-point sweep (temperature_sweep_long, 0 and 60 C added) at
+    tt, slow and fast, where a turning point between the ends would show.
 
 5. Open Rows and Attempts
 -------------------------
@@ -481,16 +495,45 @@ are still open, with the attempts made on each.
     The row asks for 2 % or less peak to peak of the line delay with a
     50 mV, 7 MHz sine on VDD. The first cut gave 2.34 % and the redrawn cell
     2.665 % (supply_noise, tt). With the reference's supply slope, which
-    cancels the static slope, supply_noise reads 2.861 % (falling edge;
-    rising 2.314 %). A fit of each cycle's line delay to the sine gives
-    1.42 % amplitude on the falling edge and 1.13 % on the rising edge,
-    nearly in opposite phase to VDD (153 to 160 degrees): the delay moves
-    about 2.4 times as much as the cell's own static slope would give, and
-    the reference's slope reaches the legs through the decoupled bias
-    lines, which recover with a time constant near 125 ns (section 4.9,
-    105 C), too slowly to cancel it at 7 MHz. The
-    first supply_noise run on this netlist also withheld its figure,
-    because the bias lines follow the sine and the drift check compared
-    two single cycles at different phases; the check now takes each mean
-    over a whole sine period (benches/supply_noise.sp). The row is open.
+    cancels the static slope, supply_noise read 2.861 % (falling edge;
+    rising 2.314 %), the third attempt. A fit of each cycle's line delay to
+    the sine gave 1.42 % amplitude on the falling edge and 1.13 % on the
+    rising edge, nearly in opposite phase to VDD (153 to 160 degrees): the
+    delay moved about 2.4 times as much as the cell's own static slope
+    would give. The first supply_noise run on this netlist also withheld
+    its figure, because the bias lines follow the sine and the drift check
+    compared two single cycles at different phases; the check now takes
+    each mean over a whole sine period (benches/supply_noise.sp).
 
+    An AC probe of the legs' current against VDD (a one-off deck: reference,
+    DAC and array at code 3, tt, with one sink and one source leg held in
+    saturation 0.2 V from their rails) showed why. At 1 kHz the sink current
+    falls 33.5 %/V and the source current 27.9 %/V, which is the reference's
+    slope at work; by 1 MHz the phase has turned by about 80 degrees, and at
+    7 MHz both currents rise with VDD, by 44.8 and 52.5 %/V. Three poles lie
+    between IREF and a leg (the DAC's input diode, PG with its mirror gates,
+    and the decoupled bias line itself, whose corner is near 3.5 MHz), and
+    the drain junctions of the unit cascodes couple VDD straight onto VBN and
+    VBP. Two one-off supply_noise decks on the same netlist bound the row:
+    VBN and VBP held by ideal sources at their operating point gave 1.634 %
+    (the cell and legs alone), and ideal sources that carry the reference's
+    static slope at every frequency gave 0.329 %. In the AC probe, 5 pF on
+    PG and NG with five times the decoupling on VBN and VBP still left 13 to
+    18 %/V in phase with VDD at 7 MHz, because the gates of the select and
+    rail switches ride on the supply; no passive network can make a bias
+    line move against the supply, so the slope has to be fed forward.
+
+    The DAC now feeds the supply forward onto each bias line, the fourth
+    attempt. A common-source stage with its gate on a cascode bias line
+    (VCP, which follows VDD, for the sink side; VCN, which follows VSS, for
+    the source side) and a 26 kOhm rppd load turns VDD into a node that
+    falls 1.65 times as fast as VDD rises (sink side) or rises 2.4 times as
+    fast (source side), and a MIM capacitor (0.49 pF onto VBN, 0.6 pF onto
+    VBP) carries that onto the line above its corner. The capacitor blocks
+    DC, so no static figure moves. In the AC probe the legs' current then
+    falls against VDD at every frequency up to 10 MHz, with its least in-
+    phase part near 2.5 MHz, where the delay follows the cell alone. Two
+    one-off supply_noise decks on the CI netlist with the stages added gave
+    1.237 % (falling; rising 0.947 %) with these capacitors and 1.586 % with
+    19 and 22 um squares in place of 18 and 20 um. The two stages draw 31
+    uA, 37 uW at tt (the AC probe's operating point).

@@ -247,7 +247,10 @@ probes. Its findings are listed in the following table.
      - medium
      - MNR1 0.6 um and MNR2 2 um, so each hold device wins.
      - cell_probe at sf and fs, 27 C and 1.08 V, -20 C: every edge passes
-       on code 31 and code 3. full_code at sf and fs on the line was not run.
+       on code 31 and code 3. full_code on the whole line (review/crossings.toml,
+       before the supply feed-forward): 0 edge errors at sf and fs, stage
+       delay 315.7 to 327.2 ps (sf) and 289.5 to 298.6 ps (fs) at -20 and
+       105 C.
    * - N8
      - Stage 1, driven by the receiver, reads 30 ps long.
      - medium

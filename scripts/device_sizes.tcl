@@ -114,6 +114,20 @@ size decoupling_vcn      n  20   4     2  "80 um2, keeps the cascode gate's ripp
 size decoupling_vcp      p  20   4     2  "80 um2, keeps the cascode gate's ripple near 1 mV"
 
 # ----------------------------------------------------------------------------
+# Supply feed-forward
+# ----------------------------------------------------------------------------
+
+# Each stage runs near 15 uA, gm times its load is 2.4 to 2.7, and its
+# resistor and capacitor put the output pole near 13 MHz, so the legs'
+# current falls against VDD from DC to 10 MHz (an AC probe of the legs'
+# current against VDD, code 3, tt).
+size feed_n              n  2    2     1  "gate on VCP, which follows VDD; 16 uA"
+size feed_p              p  8    2     1  "gate on VCN, which follows VSS; 14 uA"
+size feed_resistor       r  1    100   1  "rppd, 26 kOhm"
+size feed_cap_n          c  18   18    1  "MIM, 0.49 pF onto VBN"
+size feed_cap_p          c  20   20    1  "MIM, 0.6 pF onto VBP"
+
+# ----------------------------------------------------------------------------
 # Estimated wire loads
 # ----------------------------------------------------------------------------
 

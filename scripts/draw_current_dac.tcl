@@ -23,6 +23,11 @@ proc resistor {name size plus minus} {
     lappend ::devices [list $name r $width $length $fingers $plus {} $minus VSS $reason]
 }
 
+proc capacitor {name size plus minus} {
+    lassign [size_of $size] kind width length fingers reason
+    lappend ::devices [list $name c $width $length $fingers $plus {} $minus {} $reason]
+}
+
 # ----------------------------------------------------------------------------
 # Input, code inverters and segment select
 # ----------------------------------------------------------------------------
@@ -161,6 +166,22 @@ device MDCN decoupling_vcn VSS VCN VSS VSS
 device MDCP decoupling_vcp VDD VCP VDD VDD
 
 # ----------------------------------------------------------------------------
+# Supply feed-forward
+# ----------------------------------------------------------------------------
+
+# Above the bias lines' corner the reference's supply slope no longer reaches
+# the legs. The sink side's common-source stage turns VDD into a node that
+# falls as VDD rises, the source side's into one that rises faster than VDD,
+# and a MIM capacitor carries each onto its bias line, so that the legs'
+# current still falls as VDD rises.
+device    MFN feed_n         NFEED VCP VSS VSS
+resistor  RFN feed_resistor  VDD   NFEED
+capacitor CFN feed_cap_n     NFEED VBN
+device    MFP feed_p         PFEED VCN VDD VDD
+resistor  RFP feed_resistor  PFEED VSS
+capacitor CFP feed_cap_p     PFEED VBP
+
+# ----------------------------------------------------------------------------
 # Schematic
 # ----------------------------------------------------------------------------
 
@@ -194,9 +215,16 @@ foreach entry $devices {
     lassign $entry name kind width length fingers drain gate source bulk reason
     set x [expr {400 * ($index % $columns)}]
     set y [expr {300 * ($index / $columns)}]
-    if {$kind eq "r"} {
-        lappend out [format "C {sg13g2_pr/rppd.sym} %d %d 0 0 {name=%s w=%se-6 l=%se-6 model=rppd body=VSS spiceprefix=X b=0 m=1}" \
-                         $x $y $name $width $length]
+    # two-terminal parts: the rppd resistor and the MIM capacitor
+    if {$kind in {r c}} {
+        if {$kind eq "r"} {
+            set symbol rppd
+            set attributes "w=${width}e-6 l=${length}e-6 model=rppd body=VSS spiceprefix=X b=0 m=1"
+        } else {
+            set symbol cap_cmim
+            set attributes "model=cap_cmim w=${width}e-6 l=${length}e-6 m=1 spiceprefix=X"
+        }
+        lappend out [format "C {sg13g2_pr/%s.sym} %d %d 0 0 {name=%s %s}" $symbol $x $y $name $attributes]
         foreach pin [list [list $x [expr {$y - 30}] $drain] [list $x [expr {$y + 30}] $source]] {
             lassign $pin px py net
             incr label

@@ -413,7 +413,7 @@ namespace eval ::line_post_test {
             set temperature [dict get {temp_m20 -20 temp_0 0 temp_27 27 temp_60 60 temp_105 105} $label]
             run_files $folder $label $edges [list temp $temperature]
         }
-        lassign [post $folder temperature_sweep] code output
+        lassign [post $folder temperature_sweep_long] code output
         list $code [value $output edge_errors] [figure_names $output]
     } -result {1 112 {edge_errors bias_drift_pct}}
 
@@ -448,7 +448,7 @@ namespace eval ::line_post_test {
             set fallStages [list [expr {$fallDelay - 30}] {*}[lrepeat 6 $fallDelay] [expr {$fallDelay + 30}]]
             lassign [timing $kind] period windowArgs
             lappend windowArgs vdd $vdd
-            if {$kind eq "temperature_sweep"} {
+            if {[string match temperature_sweep* $kind]} {
                 lappend windowArgs temp [dict get {temp_m20 -20 temp_0 0 temp_27 27 temp_60 60 temp_105 105} $label]
             }
             if {[dict exists $windows $label]} {
@@ -461,6 +461,7 @@ namespace eval ::line_post_test {
 
     set supplyLabels {vdd_1p08 vdd_1p20 vdd_1p32}
     set temperatureLabels {temp_m20 temp_0 temp_27 temp_60 temp_105}
+    set shortLabels {temp_m20 temp_27 temp_105}
 
     test line_post-4.1 {supply sweep, rising edge worse, nominal neither largest nor smallest} -body {
         lassign [sweep supply_sweep $supplyLabels {1.08 1.20 1.32} {1020 1000 1010} {1100 1105 1108}] code output
@@ -474,34 +475,34 @@ namespace eval ::line_post_test {
     } -result {0 ok}
 
     test line_post-4.3 {temperature sweep, rising edge worse at -20 C below the 27 C value} -body {
-        lassign [sweep temperature_sweep $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
+        lassign [sweep temperature_sweep_long $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
             {960 990 1000 1010 1020} {1100 1100 1100 1111 1122}] code output
         list $code [near $output {edge_errors 0 drift_pct 4.000 drift_rise_pct 4.000 drift_fall_pct 2.000} 0.0015]
     } -result {0 ok}
 
     test line_post-4.4 {temperature sweep, falling edge worse at 105 C} -body {
-        lassign [sweep temperature_sweep $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
+        lassign [sweep temperature_sweep_long $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
             {1000 1002 1000 1005 1010} {1089 1100 1100 1111 1155}] code output
         list $code [near $output {drift_pct 5.000 drift_rise_pct 1.000 drift_fall_pct 5.000} 0.0015]
     } -result {0 ok}
 
     test line_post-4.5 {temperature sweep whose runs give identical delays fails} -body {
-        lassign [sweep temperature_sweep $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
+        lassign [sweep temperature_sweep_long $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
             {1199.7 1199.7 1199.7 1199.7 1199.7} {985 985 985 985 985}] code output
         list $code [regexp {temp_m20 and temp_0 give identical delays} $output] [figure_names $output]
     } -result {1 1 {edge_errors bias_drift_pct}}
 
     test line_post-4.6 {two equal runs among five fail, rising and falling equal alone do not} -body {
-        lassign [sweep temperature_sweep $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
+        lassign [sweep temperature_sweep_long $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
             {960 1000 1000 1010 1020} {1100 1110 1100 1100 1122}] code output
         set unequal [list $code [value $output drift_pct]]
-        lassign [sweep temperature_sweep $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
+        lassign [sweep temperature_sweep_long $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
             {960 990 1000 1010 990} {1100 1090 1100 1111 1090}] code output
         list {*}$unequal $code [regexp {temp_0 and temp_105 give identical delays} $output]
     } -result {0 4.000 1 1}
 
     test line_post-4.7 {temperature sweep run at the deck's temperature fails} -body {
-        lassign [sweep temperature_sweep $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
+        lassign [sweep temperature_sweep_long $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
             {960 990 1000 1010 1020} {1100 1100 1100 1111 1122} \
             {temp_m20 {temp 27} temp_0 {temp 27} temp_60 {temp 27} temp_105 {temp 27}}] code output
         list $code [regexp {run temp_m20 ran at temp = 27, not -20} $output]
@@ -513,8 +514,33 @@ namespace eval ::line_post_test {
         foreach label $temperatureLabels {
             run_files $folder $label [line 10e-9 10 $delays $delays] {start 20.5e-9 stop 78e-9}
         }
-        lassign [post $folder temperature_sweep] code output
+        lassign [post $folder temperature_sweep_long] code output
         list $code [regexp {window_temp_m20.txt has no temp} $output]
+    } -result {1 1}
+
+    test line_post-4.10 {three-point temperature sweep, falling edge worse at -20 C} -body {
+        lassign [sweep temperature_sweep $shortLabels {1.2 1.2 1.2} {1010 1000 990} {1133 1100 1111}] code output
+        list $code [near $output {edge_errors 0 drift_pct 3.000 drift_rise_pct 1.000 drift_fall_pct 3.000} 0.0015]
+    } -result {0 ok}
+
+    test line_post-4.11 {three-point temperature sweep, rising edge worse at 105 C} -body {
+        lassign [sweep temperature_sweep $shortLabels {1.2 1.2 1.2} {995 1000 1030} {1111 1100 1089}] code output
+        list $code [near $output {drift_pct 3.000 drift_rise_pct 3.000 drift_fall_pct 1.000} 0.0015]
+    } -result {0 ok}
+
+    test line_post-4.12 {three-point temperature sweep with identical runs fails} -body {
+        lassign [sweep temperature_sweep $shortLabels {1.2 1.2 1.2} {1000 1000 1010} {1100 1100 1111}] code output
+        list $code [regexp {temp_m20 and temp_27 give identical delays} $output] [figure_names $output]
+    } -result {1 1 {edge_errors bias_drift_pct}}
+
+    test line_post-4.13 {three-point temperature sweep missing its 105 C run fails} -body {
+        set folder [folder]
+        set delays [ps {1000 1000 1000 1000 1000 1000 1000 1000}]
+        foreach label {temp_m20 temp_27} temperature {-20 27} {
+            run_files $folder $label [line 10e-9 10 $delays $delays] [list start 20.5e-9 stop 78e-9 vdd 1.2 temp $temperature]
+        }
+        lassign [post $folder temperature_sweep] code output
+        list $code [regexp {temp_105} $output]
     } -result {1 1}
 
     test line_post-4.9 {supply sweep run at the wrong supply and with identical runs fails} -body {

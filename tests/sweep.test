@@ -109,7 +109,15 @@ namespace eval ::sweep_test {
         list [expr {$header >= 0 && $temperature > $header}] \
             [regexp {window_temp_m20\.txt} $text] [regexp {@label@} $text] \
             [llength [glob -directory $folder point_*.sp]]
-    } -result {1 1 0 5}
+    } -result {1 1 0 3}
+
+    test sweep-2.4 {the long temperature sweep writes five points, 0 and 60 C among them} -body {
+        set folder [setup {exit 0}]
+        drive $folder temperature_sweep_long
+        set text [read_file [file join $folder point_temp_60.sp]]
+        list [regexp {\n\.temp 60\n} $text] [regexp {window_temp_60\.txt} $text] \
+            [lsort [lmap path [glob -directory $folder point_*.sp] {file tail $path}]]
+    } -result {1 1 {point_temp_0.sp point_temp_105.sp point_temp_27.sp point_temp_60.sp point_temp_m20.sp}}
 
     test sweep-2.2 {each point's deck sets its own supply after the header} -body {
         set folder [setup {exit 0}]
