@@ -176,7 +176,7 @@ are still open, with the attempts made on each.
     -20 C), and the slope code's higher current at 1.08 V left the sink
     master's cascode at -1.5 mV at code 7, 105 C; MPB3 now feeds NCASCODE
     from three units, RCN is 25 um and MCPT 3.5 um wide, and dac_headroom
-    reads 8.1 and 3.0 mV at -20 and 105 C.
+    reads 8.2 and 2.8 mV at -20 and 105 C (sign-off run).
 
 2.11 Short segment selected in its drain
     The trigger nodes swing the full supply, and a deselected short segment
@@ -379,8 +379,15 @@ are still open, with the attempts made on each.
     recovery of VBN needs grew, and the work in the run is about 560
     core-minutes: the run took 88 minutes. Each sweep's five or three points
     load the cores beyond signoff's eight jobs, so every run's limit is
-    raised to cover a whole sign-off run. The 30-minute aim is open in
-    signoff/pending (ci_time).
+    raised to cover a whole sign-off run. A run of full_code takes about
+    1100 core-seconds, of lowest_code 750, of a sweep point 780 and of
+    supply_noise 890 (signoff sim at tt, four benches side by side on the
+    8 cores), so with three temperatures (section 4.11) the sign-off run
+    holds about 520 core-minutes, 65 minutes on 8 cores if no core idles.
+    The sign-off run on the supply feed-forward took 93 minutes, with the
+    slope-code and crossing runs of this design sharing the cores for its
+    first 40 minutes. The 30-minute aim is open in signoff/pending
+    (ci_time).
 
 4.9 First cycles after the operating point
     Every line bench now starts from the DC operating point with the clock
@@ -430,15 +437,18 @@ are still open, with the attempts made on each.
     * two-segment legs, redrawn cell: 3840.6 ps at -20 C and 3178.0 ps at
       105 C;
     * the same with the reference's supply slope, the quarter-current short
-      masters and slope code 1: 4080.2 ps at -20 C and 3550.7 ps at
+      masters and slope code 1: 4087.1 ps at -20 C and 3552.1 ps at
       105 C, met at -20 C only.
 
-    Code 31 at slow is 351.1 and 362.1 ps (full_code, slow, -20 and 105 C).
+    Code 31 at slow is 351.1 and 362.0 ps (full_code, slow, -20 and 105 C,
+    sign-off run).
     The falling half sets the minimum at 105 C, where code 0 at fast falls
     13 % below its -20 C value: the slope code that balances the code-3
-    drift of the two edges leaves the falling half's own slope in code 0. A
-    capacitor switched onto the trigger node is ruled out, so the row stays
-    open with its best figure.
+    drift of the two edges leaves the falling half's own slope in code 0.
+    Slope code 0 would give 3859.7 ps at 105 C, still short, and it misses
+    the temperature row at slow with 4.889 % (section 5.5). A capacitor
+    switched onto the trigger node is ruled out, so the row stays open with
+    its best figure.
 
 5.2 Supply sensitivity at code 3
     The row asks for 4 % or less on each edge at every corner. Attempts,
@@ -452,7 +462,10 @@ are still open, with the attempts made on each.
       -6.92 % falling;
     * two-segment legs, redrawn cell: 5.65 % at tt (rising 4.37, falling
       5.65) and 5.68 % at slow (rising 4.62, falling 5.68);
-    * the same with the reference's supply slope (section 1.7): 1.372 % at tt, 1.157 % at slow and 1.007 % at fast, the rising edge worse (falling 0.27 to 0.30 %).
+    * the same with the reference's supply slope (section 1.7): 1.372 % at
+      tt, 1.157 % at slow and 1.007 % at fast, the rising edge worse
+      (falling 0.27 to 0.30 %); with the supply feed-forward 1.394 %,
+      1.178 % and 1.015 % (sign-off run).
 
     Both edges had one sign at every corner, so the slope of IREF cancels
     most of it; the row is met.
@@ -461,14 +474,28 @@ are still open, with the attempts made on each.
     The first cut drew 0.877 mW at tt. The two-segment legs with the first
     cell drew 0.953 mW, and with the redrawn cell 1.041 mW (full_code, tt)
     against 1.0 mW. With the short masters at a quarter of the leg current
-    (section 2.10) full_code reads 0.906 mW at tt, 0.747 and 0.750 mW at
-    slow (-20 and 105 C) and 1.091 mW at fast; the row is met at tt.
+    (section 2.10) full_code read 0.906 mW at tt, 0.747 and 0.750 mW at
+    slow (-20 and 105 C) and 1.091 mW at fast. The supply feed-forward
+    (section 5.6) raised that to 0.974 mW at tt, 0.760 and 0.775 mW at slow
+    and 1.207 mW at fast (full_code, sign-off run); the row is met at tt with
+    2.6 % to spare. Its two stages take 31 uA at code 3 but 57 uA at
+    code 31 (operating points of the AC probe, tt), because their gates sit
+    on the cascode bias lines, and VCN falls from 0.560 to 0.401 V and VCP
+    rises from 0.536 to 0.618 V as the code's low bits fill. Gates on PG and
+    NG, which do not move with the code, would hold them near 31 uA at every
+    code; that change is not made or run.
 
 5.4 Stage sigma at code 3
     The row asks for 3 % or less in each of ten fixed seeds. The first cut
     gave 1.24 to 2.23 %. The two-segment legs with the redrawn cell gave
     1.78 to 3.41 % over the ten seeds (mismatch, tt), seed 8 over. With the
-    reference's supply slope and the quarter-current masters: 1.97 to 2.95 % in nine of the ten seeds; seed 7 has no figure, because ngspice stops on a too small time step at a stage flip 264 ns into the run (section 4.1).
+    reference's supply slope and the quarter-current masters: 1.97 to
+    2.95 % in nine of the ten seeds, seed 7 stopped by the simulator
+    (section 4.1). With rshunt and the supply feed-forward all ten seeds
+    run: 1.245 to 2.395 % (mismatch, tt, sign-off run), met. The new DAC
+    devices come before the array in the netlist, so each seed draws other
+    mismatch for the array than in the earlier run; the ten figures
+    average 2.04 % against 2.23 % for the earlier nine.
     With mismatch off the same bench gives 1.16 % rising and 1.79 % falling,
     three quarters of it from the bias kick (section 2.12); the random part
     adds to that systematic part, and the falling edge, whose pMOS leg has
@@ -489,7 +516,38 @@ are still open, with the attempts made on each.
     rising edge's flat curve positive and cuts the falling one. Code 1 is
     the line's slope code; the core and trim copies of the reference are
     1.067 times wider, so that IREF at code 1 is the 10.06 uA that code 2
-    gave. temperature_sweep: 2.075 % at tt (falling; rising 1.841 %), 3.221 % at slow (rising, at 105 C) and 3.376 % at fast (falling, at 105 C), met; the stretch row (2 %) is missed.
+    gave. temperature_sweep: 2.075 % at tt (falling; rising 1.841 %),
+    3.221 % at slow (rising, at 105 C) and 3.376 % at fast (falling, at
+    105 C); with the supply feed-forward and three temperatures 2.080,
+    3.231 and 3.389 % (sign-off run), met; the stretch row (2 %) is
+    missed.
+
+    The slope code was then checked at every corner (make slope_codes:
+    temperature_sweep at -20, 27 and 105 C for each code at tt, slow and
+    fast, from review/slope_codes.toml, on the netlist with the supply
+    feed-forward). The largest departure from 27 C on either edge is
+    listed in the following table; code 1 is taken from the sign-off run.
+
+    ==== ======= ======= ======= ======================= ========================
+    Code tt      slow    fast    Worst                   Code 0, fast, -20/105 C
+    ==== ======= ======= ======= ======================= ========================
+    0    3.673 % 4.889 % 2.337 % 4.889 %, rising, slow   4329.0 / 3859.7 ps
+    1    2.080 % 3.231 % 3.389 % 3.389 %, falling, fast  4087.1 / 3552.1 ps
+    2    3.096 % 1.864 % 4.442 % 4.442 %, falling, fast  3839.3 / 3178.3 ps
+    3    4.512 % 1.555 % 5.622 % 5.622 %, falling, fast  3644.6 / 2933.2 ps
+    ==== ======= ======= ======= ======================= ========================
+
+    The last column is the least stage delay of lowest_code at fast at the
+    two temperature ends for each code (make slope_codes; code 1 from the
+    sign-off run), the code-0 drift beside the code-3 one: it falls 10.8 %
+    from -20 to 105 C at code 0 and 19.5 % at code 3.
+
+    Code 1 is the only code that meets 4 % at all three corners. The slow
+    corner wants a higher code and the fast corner a lower one: at fast the
+    falling edge at 105 C is 1.4 % (code 0) to 5.6 % (code 3) shorter than
+    at 27 C, and at slow the rising edge at 105 C is 4.9 % (code 0) to
+    0.7 % (code 3) longer, so no one code brings all three corners under
+    the 2 % stretch row.
 
 5.6 Supply noise at code 3
     The row asks for 2 % or less peak to peak of the line delay with a
@@ -536,4 +594,6 @@ are still open, with the attempts made on each.
     one-off supply_noise decks on the CI netlist with the stages added gave
     1.237 % (falling; rising 0.947 %) with these capacitors and 1.586 % with
     19 and 22 um squares in place of 18 and 20 um. The two stages draw 31
-    uA, 37 uW at tt (the AC probe's operating point).
+    uA at code 3, tt (the AC probe's operating point), and 57 uA at code 31
+    (section 5.3). The sign-off run reads 1.23 % (falling; rising 0.947 %,
+    supply_noise, tt), and the row is met.

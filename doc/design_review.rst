@@ -45,11 +45,12 @@ following table.
      - high
      - Two segments per side: a long cascoded one for codes 0 to 7, a short
        one for codes 8 to 31.
-     - full_code, slow: 351.1 ps (-20 C) and 362.1 ps (105 C) against
+     - full_code, slow: 351.1 ps (-20 C) and 362.0 ps (105 C) against
        400 ps, met. The least leg Vds - Vdsat at the driven node's
        switching point is -18.7 mV (-20 C) and -42.9 mV (105 C): the short
        segment leaves saturation only once regeneration has taken the
-       trigger node. mismatch, tt: 1.97 to 2.95 % in nine of the ten seeds; seed 7 has no figure, because ngspice stops on a too small time step at a stage flip 264 ns into the run (section 4.1).
+       trigger node. mismatch, tt: 1.245 to 2.395 % over the ten seeds,
+       met.
    * - R3
      - Drain-induced barrier lowering of minimum-length trip devices moves
        the trip level with supply.
@@ -98,11 +99,14 @@ following table.
        warm-up cycles until VBN has recovered from the first edges (time
        constant near 125 ns at 105 C, code 3); bias drift printed and
        figures withheld above 0.1 %.
-     - Every line bench prints its drift: at most 0.060 % in the sign-off run.
+     - Every line bench prints its drift: at most 0.067 % in the sign-off run.
        Stage sigma with mismatch off (mismatch --samples 0, tt): 1.16 %
        rising and 1.79 % falling against 0.2 %, three quarters of it from
        the bias kick (0.26 and 0.48 % with VBN and VBP held ideal). Open
-       in signoff/pending (stage_spread).
+       in signoff/pending (stage_spread). supply_noise without its sine
+       (tt, once): 0.239 % peak to peak against 0.1 %, with a bias drift of
+       0.066 % over the window; open in signoff/pending
+       (supply_noise_floor).
    * - R8
      - Kickback of switching legs onto VBN and VBP.
      - medium
@@ -143,7 +147,7 @@ table.
      - Short segment for codes 8 to 31 (N1).
      - full_code, slow: trigger-node excursion 36.9 mV (-20 C) and 29.3 mV
        (105 C) against 352 mV at tt with the first cut; stage delay 351.1
-       and 362.1 ps, met.
+       and 362.0 ps, met.
    * - S2
      - The cascoded DAC has little headroom under the master source at code
        31 at the slow process and 1.08 V.
@@ -151,8 +155,8 @@ table.
      - DAC units at a quarter of a leg unit above code 7, VCN from a diode
        over rppd, NCASCODE fed from PG by three units; the own row
        dac_headroom prints the least margin.
-     - dac_headroom, slow, from current_reference: 8.1 mV (-20 C) and
-       3.0 mV (105 C), met with little to spare. At ff, 105 C the sink
+     - dac_headroom, slow, from current_reference: 8.2 mV (-20 C) and
+       2.8 mV (105 C), met with little to spare. At ff, 105 C the sink
        master's cascode is 45.2 mV into triode at code 7 (section 5).
    * - S3
      - Decoupling for 0.3 % kickback makes the bias settle far slower than
@@ -197,7 +201,7 @@ probes. Its findings are listed in the following table.
      - high
      - Two segments per side behind one rail-end switch, the short one
        (8/0.3 um n, 12/0.2 um p) for codes 8 to 31.
-     - full_code, slow: 351.1 ps (-20 C), 362.1 ps (105 C), met; trigger
+     - full_code, slow: 351.1 ps (-20 C), 362.0 ps (105 C), met; trigger
        excursion 36.9 and 29.3 mV.
    * - N2
      - A weakly inverted leg's DIBL makes code 0 short and moves code 3 by
@@ -207,13 +211,13 @@ probes. Its findings are listed in the following table.
        bias from a replica.
      - DC probe, code 3, tt: leg current moves 2.1 % (sink) and 1.9 %
        (source) over 1.08 to 1.32 V. supply_sweep, with the reference's
-       supply slope of N15: 1.372 % (tt), 1.157 % (slow), 1.007 % (fast), met.
+       supply slope of N15: 1.394 % (tt), 1.178 % (slow), 1.015 % (fast), met.
    * - N3
      - Range: code 0 at fast is less than ten times code 31 at slow.
      - high
      - Short segment and faster cell at code 31; slope code 1, chosen for
        the code-3 drift (N18).
-     - lowest_code at fast: 4080.2 ps (-20 C), 3550.7 ps (105 C), missed at 105 C. Open in signoff/pending
+     - lowest_code at fast: 4087.1 ps (-20 C), 3552.1 ps (105 C), missed at 105 C. Open in signoff/pending
        (delay_lowest_code).
    * - N4
      - The temperature sweep never changed temperature.
@@ -228,12 +232,12 @@ probes. Its findings are listed in the following table.
        figure.
      - high
      - reltol 1e-5 and a 100 ps maximum step in every line bench; one deck
-       for line_code3 and mismatch.
-     - One run of the sign-off stops on the simulator: mismatch seed 7, on
-       a too small time step at a stage flip 264 ns into the run, so
-       stage_mismatch lacks one of its ten figures (signoff/pending).
-       step_control on the final netlist was started and stopped unfinished
-       to free the cores for the sign-off run; it has no figure.
+       for line_code3 and mismatch; rshunt = 1e12 in the simulator options,
+       after mismatch seed 7 still stopped at a stage flip 264 ns into its
+       run (design_notes.rst, section 4.1).
+     - The sign-off run gives every row its figure, all ten mismatch seeds
+       included. step_control, tt (once): the 100 ps step reads every stage
+       and edge within 0.038 % of the 50 ps, 1 pA run.
    * - N6
      - The falling edge moves -4.1 to -6.8 % over the supply range.
      - high
@@ -241,7 +245,7 @@ probes. Its findings are listed in the following table.
        feed-through is left in, because it offsets the slope.
      - cell_probe, code 3: falling edge -4.78 % (tt), -7.44 % (slow),
        -3.74 % (fast); rising -2.8 to -3.8 %. supply_sweep, with the
-       reference's supply slope (N15): 1.372 % (tt), 1.157 % (slow), 1.007 % (fast), met.
+       reference's supply slope (N15): 1.394 % (tt), 1.178 % (slow), 1.015 % (fast), met.
    * - N7
      - Ratioed reset depends on the nMOS/pMOS ratio.
      - medium
@@ -262,7 +266,7 @@ probes. Its findings are listed in the following table.
      - medium
      - dac_headroom and review_kickback run from current_reference; masters
        switch geometry with the legs at 7/8, from one size table.
-     - dac_headroom, slow: 8.1 and 3.0 mV, met.
+     - dac_headroom, slow: 8.2 and 2.8 mV, met.
    * - N10
      - The Tcl runner counts a broken test file as passed.
      - medium
@@ -276,7 +280,7 @@ probes. Its findings are listed in the following table.
      - medium
      - Decoupling cut; the benches start from the operating point; the
        sweeps run their points side by side.
-     - .ci/run: 88 minutes on 8 cores, over the 30 minutes; the warm-up after
+     - .ci/run: 93 minutes on 8 cores, over the 30 minutes; the warm-up after
        the first edges and the 100 ps step set it. Open in signoff/pending
        (ci_time).
    * - N12
@@ -284,7 +288,7 @@ probes. Its findings are listed in the following table.
      - low
      - Split and margins at the driven node's switching point.
      - full_code and lowest_code print them; power at every corner:
-       0.906 mW at tt, 0.747 and 0.750 mW at slow (-20 and 105 C), 1.091 mW
+       0.974 mW at tt, 0.760 and 0.775 mW at slow (-20 and 105 C), 1.207 mW
        at fast.
 
 4. Review of the Changed Plan
@@ -313,20 +317,25 @@ measured figures. Its findings are listed in the following table.
      - high
      - K set by the full-code row; code 0 at fast follows and is the row
        left pending.
-     - full_code, slow, met; lowest_code, fast: 4080.2 ps (-20 C), 3550.7 ps (105 C), missed at 105 C, pending.
+     - full_code, slow, met; lowest_code, fast: 4087.1 ps (-20 C), 3552.1 ps (105 C), missed at 105 C, pending.
    * - N15
      - The supply budget does not close on the probe.
      - high
      - MPV over RV takes (VDD - Vsg)/RV/2 from the reference's summing
        node, so IREF falls as VDD rises.
      - reference_slopes, slope code 1: IREF -5.89 % (tt), -5.68 % (slow),
-       -6.25 % (fast) from 1.08 to 1.32 V. supply_sweep: 1.372 % (tt), 1.157 % (slow), 1.007 % (fast), met.
+       -6.25 % (fast) from 1.08 to 1.32 V. supply_sweep: 1.394 % (tt), 1.178 % (slow), 1.015 % (fast), met.
+       At 7 MHz the slope did not reach the legs through the decoupled bias
+       lines, and supply_noise read 2.861 %; the DAC now feeds the supply
+       forward onto VBN and VBP through MIM capacitors: supply_noise 1.23 %
+       at tt, met (design_notes.rst, section 5.6).
    * - N16
      - Power of the bias tree and the tenth cell.
      - medium
      - Short masters at a quarter of the leg current above code 7.
-     - full_code: 0.906 mW at tt, met; 0.747 and 0.750 mW at slow (-20 and
-       105 C), 1.091 mW at fast.
+     - full_code: 0.974 mW at tt, met; 0.760 and 0.775 mW at slow (-20 and
+       105 C), 1.207 mW at fast. The supply feed-forward's stages add 57 uA
+       at code 31 (design_notes.rst, section 5.3).
    * - N17
      - A gate-selected segment lets gate charge set its current and leaks
        when deselected.
@@ -343,8 +352,11 @@ measured figures. Its findings are listed in the following table.
      - Slope code 1 balances the two edges: the rising edge, which the
        reference follows, takes a positive slope, the falling one a smaller
        negative one. No nMOS-tracking source is built.
-     - temperature_sweep: 2.075 % (tt), 3.221 % (slow), 3.376 % (fast), met. Open in signoff/pending (falling_slope,
-       slope_trim).
+     - temperature_sweep: 2.080 % (tt), 3.231 % (slow), 3.389 % (fast), met.
+       make slope_codes (once): codes 0, 2 and 3 miss 4 % at slow or fast
+       (worst 4.889, 4.442 and 5.622 %); code 1 is the only code that meets
+       the row at every corner (design_notes.rst, section 5.5). The
+       nMOS-tracking source is open in signoff/pending (falling_slope).
 
 5. Crossings
 ------------
@@ -390,12 +402,53 @@ passives. The results are listed in the following table.
      - cell_probe (two-segment legs, bench bias): every edge passes on
        code 31 and on code 3 at three supplies; code 31 at 1.08 V, -20 C
        reads 371.8 / 498.6 ps (sf) and 386.1 / 488.8 ps (fs), rise / fall
+   * - skewed process, whole line
+     - sf and fs, 1.20 V, -20 and 105 C
+     - full_code (before the supply feed-forward): 0 edge errors; stage
+       delay 315.7 to 327.2 ps (sf) and 289.5 to 298.6 ps (fs); power
+       0.892 mW (sf) and 0.919 mW (fs) at 27 C
 
-At ff and 105 C the sink master's cascode runs into triode at code 7 in
-every case; the design before the last DAC change read -64.8 mV there
-(dac_headroom, fast). The misses, cell_probe at the five crossings and
-full_code at sf and fs on the whole line stand in signoff/pending
-(crossings).
+cell_probe, the cell with its legs on a bench bias of fixed unit current,
+was run at each crossing and at sf and fs on the final cell (once, signoff
+sim review/crossings.toml). Every edge passes on code 31 and on code 3 at
+1.08, 1.20 and 1.32 V at all seven, and the cell's own change of code-3
+delay over the supply range, which the reference's slope offsets in the
+line, is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 31, rise / fall
+     - Code 3 over 1.08 to 1.32 V, rise / fall
+   * - slow_hot (ss, 1.08 V, 105 C, wcs)
+     - 427.5 / 549.2 ps
+     - -3.42 / -5.26 %
+   * - fast_cold (ff, 1.32 V, -20 C, bcs)
+     - 253.5 / 289.0 ps
+     - -2.80 / -4.23 %
+   * - fast_hot_low (ff, 1.08 V, 105 C, bcs)
+     - 297.0 / 362.4 ps
+     - -2.76 / -3.73 %
+   * - slow_bcs (ss, 1.08 V, -20 C, bcs)
+     - 439.8 / 577.8 ps
+     - -3.79 / -7.51 %
+   * - fast_wcs (ff, 1.32 V, 105 C, wcs)
+     - 244.8 / 280.3 ps
+     - -2.74 / -3.73 %
+   * - sf (1.20 V, 27 C)
+     - 320.1 / 410.7 ps
+     - -3.13 / -4.65 %
+   * - fs (1.20 V, 27 C)
+     - 333.0 / 403.5 ps
+     - -2.99 / -4.95 %
+
+The code-31 delays of this probe run on its bench bias, not on the DAC,
+and are not the row's figure. At ff and 105 C the sink master's cascode
+runs into triode at code 7 in every case; the design before the last DAC
+change read -64.8 mV there (dac_headroom, fast). That miss and the
+reference's headroom at fast_wcs with slope code 0 stand in
+signoff/pending (crossings).
 
 6. Runs
 -------
@@ -416,10 +469,10 @@ are schematic netlists.
      - sign-off run of .ci/run on the final netlist
    * - reference_slopes, review_kickback
      - tt (reference_slopes also slow and fast)
-     - once, final netlist
+     - once, before the supply feed-forward
    * - mismatch with mismatch off (--samples 0)
      - tt, 100 MHz
-     - once, final netlist
+     - once, before the supply feed-forward
    * - code_boundary
      - slow, fast
      - once, quarter-current masters, slope code 2
@@ -429,13 +482,29 @@ are schematic netlists.
    * - cell_probe
      - tt, slow, fast, sf, fs; sf and fs at 1.08 V, -20 C
      - once, redrawn cell
-   * - step_control
+   * - cell_probe
+     - the five crossings of section 5, sf and fs
+     - once, final cell
+   * - step_control, supply_noise without its sine
      - tt
-     - started on the final netlist, stopped unfinished
+     - once, final netlist
+   * - temperature_sweep and lowest_code for each slope code (make
+       slope_codes)
+     - tt, slow and fast; fast at -20 and 105 C
+     - once, final netlist
+   * - full_code on the line
+     - sf, fs (review/crossings.toml)
+     - once, before the supply feed-forward
    * - reference_startup, reference_headroom, reference_loop, dac_headroom
      - the five crossings of section 5
-     - once, final reference and DAC
+     - once, before the supply feed-forward
 
-Not run on the final netlist: mismatch with mismatch off at 80 and 125 MHz,
-supply_noise without its sine, cell_probe, review_trigger_step and
-review_trip_threshold, and the crossings of the line benches.
+The supply feed-forward adds two stages and two MIM capacitors to the DAC
+and moves no DC operating point, so the runs marked "before the supply
+feed-forward" were not repeated on the final netlist; review_kickback and
+mismatch with mismatch off, which read the bias lines' transient, are the
+ones it could move. Not run on the final netlist at all: mismatch with
+mismatch off at 80 and 125 MHz, code_boundary with slope code 1,
+review_trigger_step and review_trip_threshold with the two-segment legs,
+cell_probe at tt, slow and fast, the five-point temperature sweep (make
+temperature_long), and the line benches at the five crossings.

@@ -41,13 +41,13 @@ cycles. All values are in ps.
 Bench  Corner      Code Rise ramp Rise turn-on Rise flip Fall ramp Fall turn-on Fall flip Stage delay
 ====== =========== ==== ========= ============ ========= ========= ============ ========= ===========
 full   tt          31   226       31           8         220       36           39        304.3 max
-full   slow, -20 C 31   255       27           18        264       32           50        351.1 max
-full   slow, 105 C 31   269       33           10        272       40           45        362.1 max
+full   slow, -20 C 31   255       27           18        264       31           50        351.1 max
+full   slow, 105 C 31   269       33           10        272       40           45        362.0 max
 full   fast        31   204       38           -1        191       45           28        275.0 max
-lowest tt          0    4139      503          121       3866      525          99        4336.8 min
-lowest slow        0    4512      404          269       4458      492          232       4983.9 min
-lowest fast, -20 C 0    3984      500          55        3729      461          56        4080.2 min
-lowest fast, 105 C 0    3600      563          25        3065      480          49        3550.7 min
+lowest tt          0    4128      502          121       3845      524          100       4340.6 min
+lowest slow        0    4490      403          268       4440      492          232       4992.7 min
+lowest fast, -20 C 0    3986      499          55        3720      458          56        4087.1 min
+lowest fast, 105 C 0    3601      561          25        3066      480          49        3552.1 min
 ====== =========== ==== ========= ============ ========= ========= ============ ========= ===========
 
 A negative flip means that the output crossed half the supply before the
@@ -71,21 +71,23 @@ measured figure and its run.
 ============================ ========= ============================================== ==========================================
 Row                          Limit     Allocation                                     Measured (schematic)
 ============================ ========= ============================================== ==========================================
-Full-code delay, slow        400 ps    ramp and turn-on 300, flip 30, input 10,       351.1 ps (-20 C), 362.1 ps (105 C),
+Full-code delay, slow        400 ps    ramp and turn-on 300, flip 30, input 10,       351.1 ps (-20 C), 362.0 ps (105 C),
                                        extracted wiring 30, margin 30                 full_code; met
-Code-0 delay, fast           4 ns      ramp 3.4 ns, turn-on 0.5 ns, flip 0.1 ns,      4080.2 ps (-20 C), 3550.7 ps (105 C),
+Code-0 delay, fast           4 ns      ramp 3.4 ns, turn-on 0.5 ns, flip 0.1 ns,      4087.1 ps (-20 C), 3552.1 ps (105 C),
                                        drift of code 0 within 6 %                     lowest_code; missed at 105 C
-Supply, 1.08 to 1.32 V       4 %       per edge: trip-device DIBL 0.5, turn-on and    1.372 % (tt), 1.157 % (slow), 1.007 % (fast), rising edge worse, supply_sweep; met
+Supply, 1.08 to 1.32 V       4 %       per edge: trip-device DIBL 0.5, turn-on and    1.394 % (tt), 1.178 % (slow), 1.015 % (fast), rising edge worse, supply_sweep; met
                                        flip 1.0, feed-through 0.5, legs 0.5,
                                        reference slope -2.5 to -3, margin 1.0
-Temperature, -20 to 105 C    4 %       ramp after trim 1.0, turn-on after trim 1.2,   2.075 % (tt), 3.221 % (slow), 3.376 % (fast), temperature_sweep; met
+Temperature, -20 to 105 C    4 %       ramp after trim 1.0, turn-on after trim 1.2,   2.080 % (tt), 3.231 % (slow), 3.389 % (fast), temperature_sweep; met
                                        flip 0.5, mirrors 0.3, margin 1.0
-Stage sigma, code 3          3 %       local leg 1.1, trip Vt 0.7, turn-on 0.4,       1.97 to 2.95 % in nine seeds, no figure in seed 7 (simulator stop); mismatch; open
+Stage sigma, code 3          3 %       local leg 1.1, trip Vt 0.7, turn-on 0.4,       1.245 to 2.395 % over ten seeds, mismatch; met
                                        C_T 0.3, layout 0.5, bias kickback 0.3
-Supply noise, 7 MHz          2 % p-p   static slope 0.8, bias coupling 0.4,           2.861 %, missed (rising 2.314 %)_BUDGET
-                                       receiver 0.1, margin 0.7
-Power, 250 MHz, full code    1.0 mW    bias tree 0.22, ten cells 0.55, restorers      0.906 mW at tt, full_code; met
-                                       and loads 0.10, receiver 0.05, margin 0.08
+Supply noise, 7 MHz          2 % p-p   cell and legs alone 1.6, bias lines held to    1.23 % (falling; rising 0.947 %),
+                                       the reference's slope by the feed-forward,     supply_noise; met
+                                       receiver 0.1, margin 0.3
+Power, 250 MHz, full code    1.0 mW    bias tree 0.22, ten cells 0.55, restorers      0.974 mW at tt, full_code; met
+                                       and loads 0.10, receiver 0.05, feed-forward
+                                       0.07, margin 0.01
 Model against transistors    5 %       three-term fit 1.5, block to line              not built
                                        composition 2.0, margin 1.5
 ============================ ========= ============================================== ==========================================
@@ -96,7 +98,7 @@ Model against transistors    5 %       three-term fit 1.5, block to line        
 The line departs from the budget in the following ways, each shown by the
 runs named.
 
-* Code 0 at fast is 4080.2 ps at -20 C and 3550.7 ps at 105 C
+* Code 0 at fast is 4087.1 ps at -20 C and 3552.1 ps at 105 C
   (lowest_code), so the row misses at 105 C. It falls 13 % from -20 to
   105 C, where the budget allows 6 %: slope code 1 shares the code-3 drift
   between the two edges, and the falling half, which trips on the nMOS
@@ -114,4 +116,11 @@ runs named.
 * The split of the power was measured once at tt, code 31, with the short
   masters at half the leg current: cell array 0.749 mW, DAC 0.155 mW,
   reference 0.067 mW, restorers 0.057 mW, receiver 0.015 mW. The quarter
-  masters took the line to 0.906 mW.
+  masters took the line to 0.906 mW, and the supply feed-forward, whose
+  stages take 57 uA at code 31, to 0.974 mW (full_code, tt).
+* At 7 MHz the reference's supply slope did not reach the legs: an AC probe
+  of the legs' current against VDD turned from -33.5 %/V at 1 kHz to
+  +44.8 %/V (sink) and +52.5 %/V (source) at 7 MHz, and supply_noise read
+  2.861 %. VBN and VBP held ideal gave 1.634 %, the cell and legs alone,
+  which the budget now carries; the feed-forward gives 1.23 %
+  (doc/design_notes.rst, section 5.6).

@@ -6,7 +6,7 @@ The project is signed off by `signoff` (see `signoff help`), a tool that it need
 
 ## 1. Block Diagram
 
-The clock is squared by an inverter-chain receiver and passes through a dummy stage and eight delay cells. The dummy stage's output and every cell output are buffered by identical edge restorers onto TAP0 to TAP8, so each stage delay is a tap-to-tap interval and TAP0 to TAP1 spans stage 1 alone. Each side of each stage draws its current through one of two leg segments behind one rail-end switch: a long, cascoded segment for codes 0 to 7 and a short one for codes 8 to 31, selected statically by SELHI.
+The clock is squared by an inverter-chain receiver and passes through a dummy stage and eight delay cells. The dummy stage's output and every cell output are buffered by identical edge restorers onto TAP0 to TAP8, so each stage delay is a tap-to-tap interval and TAP0 to TAP1 spans stage 1 alone. Each side of each stage draws its current through one of two leg segments behind one rail-end switch: a long, cascoded segment for codes 0 to 7 and a short one for codes 8 to 31, selected statically by SELHI. The reference's current falls slightly as VDD rises, to offset the cell's own supply slope, and the DAC feeds the supply forward onto VBN and VBP through two MIM capacitors, so that this slope still reaches the legs above the bias lines' corner (a 7 MHz ripple on VDD).
 
 ```
     TRIM[1:0]            CODE[4:0]
@@ -49,22 +49,22 @@ The figures below come from the sign-off run of `.ci/run` (`signoff run signoff/
 | Edges at 250 MHz, code 31, tt     | 0              | 0                                                          | full_code, tt                   |
 | Edges at 250 MHz, code 31         | 0              | 0 at tt, slow (-20 and 105 C) and fast                     | full_code, every corner         |
 | Edges at 25 MHz, code 0           | 0              | 0 at tt, slow and fast (-20 and 105 C)                     | lowest_code, every corner       |
-| Stage delay, code 31              | 400 ps or less | 351.1 ps (-20 C), 362.1 ps (105 C), met                    | full_code, slow                 |
-| Stage delay, code 31 (stretch)    | 250 ps or less | 351.1 and 362.1 ps, missed (gates nothing)                 | full_code, slow                 |
-| Stage delay, code 0               | 4 ns or more   | 4080.2 ps (-20 C), 3550.7 ps (105 C), missed at 105 C      | lowest_code, fast               |
-| Supply sensitivity, code 3        | 4 % or less    | 1.372 % (tt), 1.157 % (slow), 1.007 % (fast), met          | supply_sweep, every corner      |
-| Temperature drift, code 3         | 4 % or less    | 2.075 % (tt), 3.221 % (slow), 3.376 % (fast), met          | temperature_sweep, every corner |
-| Temperature drift (stretch)       | 2 % or less    | 2.075, 3.221 and 3.376 %, missed (gates nothing)           | temperature_sweep, every corner |
-| Stage sigma, code 3               | 3 % or less    | 1.97 to 2.95 % in nine seeds; no figure in seed 7, where the simulator stops | mismatch, tt, ten seeds         |
-| Supply noise, 7 MHz on VDD        | 2 % p-p        | 2.861 %, missed (rising 2.314 %)                           | supply_noise, tt                |
-| Power, 250 MHz, code 31           | 1.0 mW or less | 0.906 mW, met                                              | full_code, tt                   |
+| Stage delay, code 31              | 400 ps or less | 351.1 ps (-20 C), 362.0 ps (105 C), met                    | full_code, slow                 |
+| Stage delay, code 31 (stretch)    | 250 ps or less | 351.1 and 362.0 ps, missed (gates nothing)                 | full_code, slow                 |
+| Stage delay, code 0               | 4 ns or more   | 4087.1 ps (-20 C), 3552.1 ps (105 C), missed at 105 C      | lowest_code, fast               |
+| Supply sensitivity, code 3        | 4 % or less    | 1.394 % (tt), 1.178 % (slow), 1.015 % (fast), met          | supply_sweep, every corner      |
+| Temperature drift, code 3         | 4 % or less    | 2.080 % (tt), 3.231 % (slow), 3.389 % (fast), met          | temperature_sweep, every corner |
+| Temperature drift (stretch)       | 2 % or less    | 2.080, 3.231 and 3.389 %, missed (gates nothing)           | temperature_sweep, every corner |
+| Stage sigma, code 3               | 3 % or less    | 1.245 to 2.395 % over the ten seeds, met                   | mismatch, tt, ten seeds         |
+| Supply noise, 7 MHz on VDD        | 2 % p-p        | 1.23 %, met (rising 0.947 %)                               | supply_noise, tt                |
+| Power, 250 MHz, code 31           | 1.0 mW or less | 0.974 mW, met                                              | full_code, tt                   |
 | Reference headroom                | 0 mV or more   | 2.07 mV, met                                               | reference_headroom, slow        |
 | Reference start-up                | 1              | 1 at tt, slow and fast, met                                | reference_startup, every corner |
 | Reference phase margin            | 45 deg or more | 67.2, 69.1 and 69.8 deg at tt, slow and fast, met          | reference_loop, every corner    |
 | Model against transistors         | 5 % or less    | model not built                                            | model                           |
-| DAC headroom (own row)            | 0 mV or more   | 8.1 mV (-20 C), 3.0 mV (105 C), met                        | dac_headroom, slow              |
+| DAC headroom (own row)            | 0 mV or more   | 8.2 mV (-20 C), 2.8 mV (105 C), met                        | dac_headroom, slow              |
 
-Power is judged at tt alone and printed at every corner: 0.906 mW at tt, 0.747 and 0.750 mW at slow (-20 and 105 C) and 1.091 mW at fast at 250 MHz on code 31 (full_code). At tt on code 3 the line runs at 1693.1 ps on the rising edge and 1579.2 ps on the falling edge a stage (supply_sweep, tt, 1.20 V).
+Power is judged at tt alone and printed at every corner: 0.974 mW at tt, 0.760 and 0.775 mW at slow (-20 and 105 C) and 1.207 mW at fast at 250 MHz on code 31 (full_code). At tt on code 3 the line runs at 1693.7 ps on the rising edge and 1579.4 ps on the falling edge a stage (supply_sweep, tt, 1.20 V).
 
 ## 4. Use
 
@@ -75,6 +75,8 @@ make run        # whole line at tt on code 3: the nine tap times and the stage d
 make test       # netlists, Tcl tests of the measurement code, signoff on each configuration
 make review     # own review benches, once (results in doc/design_review.rst)
 make crossings  # shortest bench of each block at the crossings of the ranges, once
+make slope_codes       # code-3 drift for every slope code at every corner, once
+make temperature_long  # five-point temperature sweep at tt, slow and fast, once
 ```
 
 CI runs `bash .ci/run`, which installs what it uses, calls `make test`, prints signoff/pending and its run time.
@@ -93,6 +95,7 @@ The sources are arranged as listed in the following table.
 | xschem/current_dac.sch         | generated by scripts/draw_current_dac.tcl                  |
 | benches/                       | ngspice decks, the Tcl post-processing of the line benches and the driver of the two sweeps (sweep.tcl, sweep_point.sp) |
 | review/crossings.toml          | corners of the once-only crossing runs, on top of the sign-off configuration |
+| review/slope_codes.toml        | the sign-off corners once for each slope code, for make slope_codes |
 | tests/                         | tcltest tests of the measurement code and the sweep driver, planted faults |
 | signoff/                       | sign-off configuration, locked limits, pending list        |
 | doc/                           | error budget, design review, design notes                  |
