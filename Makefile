@@ -92,7 +92,7 @@ temperature_long: netlists
 # Code-3 drift for every slope code at every corner, and code 0 at fast at
 # both temperature ends, from the corners of review/slope_codes.toml.
 SLOPE_CORNERS := $(foreach corner,tt slow fast,$(foreach code,0 1 2 3,$(corner)_code$(code)))
-SLOPE_FAST    := $(foreach code,0 1 2 3,fast_code$(code)_cold fast_code$(code)_hot)
+SLOPE_FAST    := $(foreach code,0 1 2 3,fast_code$(code))
 comma := ,
 slope_codes: netlists
 	signoff sim review/slope_codes.toml temperature_sweep --corner $(subst $() ,$(comma),$(SLOPE_CORNERS))
