@@ -423,6 +423,9 @@ are still open, with the attempts made on each.
     sign-off sweep now takes -20, 27 and 105 C, and `make temperature_long`
     runs the five-point sweep (temperature_sweep_long, 0 and 60 C added) at
     tt, slow and fast, where a turning point between the ends would show.
+    Run once on the final netlist, it gives the same 2.080, 3.231 and
+    3.389 % as the sign-off sweep: at 0 and 60 C no edge departs further
+    from its 27 C value than at -20 or 105 C.
 
 5. Open Rows and Attempts
 -------------------------

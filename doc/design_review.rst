@@ -506,5 +506,7 @@ mismatch with mismatch off, which read the bias lines' transient, are the
 ones it could move. Not run on the final netlist at all: mismatch with
 mismatch off at 80 and 125 MHz, code_boundary with slope code 1,
 review_trigger_step and review_trip_threshold with the two-segment legs,
-cell_probe at tt, slow and fast, the five-point temperature sweep (make
-temperature_long), and the line benches at the five crossings.
+cell_probe at tt, slow and fast, and the line benches at the five
+crossings. The five-point temperature sweep (make temperature_long) was
+run once on the final netlist and gives the sign-off run's 2.080, 3.231
+and 3.389 %.

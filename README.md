@@ -68,7 +68,7 @@ Power is judged at tt alone and printed at every corner: 0.974 mW at tt, 0.760 a
 
 ## 4. Use
 
-Four commands drive the project:
+The following commands drive the project:
 
 ```
 make run        # whole line at tt on code 3: the nine tap times and the stage delays
