@@ -48,11 +48,14 @@ tcltest:
 	tclsh tests/all.tcl
 
 # sign-off of every configuration
+# bash's time prints the wall time and the CPU time of all the run's
+# children, which does not depend on what else shares the machine.
 signoff: netlists
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  TIMEFORMAT="== signoff run $$config took %R s wall, %U s user and %S s system CPU"; \
+	  time signoff run $$config || status=1; \
 	done; exit $$status
 
 test: netlists tcltest signoff
