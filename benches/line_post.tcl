@@ -19,7 +19,7 @@ set conditionTolerance {vdd 0.005 temp 0.05}
 
 set signals    {clk tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8}
 set windowKeys {vdd start stop vbn_drift_pct vbp_drift_pct}
-set optionalKeys {count_start temp}
+set optionalKeys {temp}
 set driftLimit 0.1
 
 # ----------------------------------------------------------------------------
@@ -87,8 +87,7 @@ proc spread {values} {
 # Window file
 # ----------------------------------------------------------------------------
 
-# Edges are counted from count_start where a bench gives it (a stopped clock
-# ahead of the settled window), delays are taken from start.
+# Edges are counted over the whole record, delays over start to stop.
 proc read_window {path} {
     global windowKeys optionalKeys
     if {![file isfile $path]} {
@@ -130,12 +129,6 @@ proc read_window {path} {
     }
     if {[dict get $window stop] <= [dict get $window start]} {
         fail "$path has a window that ends before it starts"
-    }
-    if {![dict exists $window count_start]} {
-        dict set window count_start [dict get $window start]
-    }
-    if {[dict get $window count_start] > [dict get $window start]} {
-        fail "$path starts counting edges after its delay window starts"
     }
     return $window
 }
@@ -245,91 +238,101 @@ proc read_edges {path vdd} {
 # Edge matching
 # ----------------------------------------------------------------------------
 
-# Each CLK edge in the window is followed down the line. At every tap the
-# edges of that tap between the previous tap's matched edge and that tap's
-# next edge are examined: the first must have the same polarity to match,
-# and every further one is an extra. A lost edge stays lost at later taps.
+# Every CLK edge of the record, from the first one, is followed down the
+# line. At every tap the edges of that tap between the previous tap's edge of
+# the chain and that tap's next edge form the chain's span: the first must
+# have the same polarity to match, and every further one is an extra.
+# A lost edge stays lost at later taps. A first edge of the wrong polarity
+# counts as lost but carries the span on, so the edges it drives further down
+# are not counted again.
 # A tap edge that comes after the previous tap's next edge counts as lost, so
 # a stage slower than the pulse at its input (not only the half period) reads
 # as edge errors.
-# Returns the error count and one {polarity t_clk t_tap0 .. t_tap8} chain
-# for every edge that reached TAP8.
-proc match_edges {edges recordEnd start stop label} {
+# A tap edge in no span is an extra, such as a tap that toggles before the
+# clock has moved or a glitch carried on from the tap before. It is charged to
+# the CLK edge of the span before it, or to the first CLK edge.
+# Returns the errors charged to each CLK edge and, for each CLK edge, its
+# {polarity t_clk t_tap0 .. t_tap8} chain, empty unless every tap matched.
+proc match_edges {edges recordEnd label} {
     set clock [lindex $edges 0]
-    set links {}
-    set index 0
-    foreach edge $clock {
-        set time [lindex $edge 0]
-        if {$time >= $start && $time <= $stop} {
-            lappend links $index
-        }
-        incr index
-    }
-    set expected [llength $links]
+    set expected [llength $clock]
     if {$expected == 0} {
-        fail "no CLK edge lies in the window of $label"
+        fail "CLK has no edge in the record of $label"
     }
 
+    set links {}
+    set intact {}
     set chains {}
-    foreach link $links {
-        lappend chains [lreverse [lindex $clock $link]]
+    set charged [dict create]
+    for {set chain 0} {$chain < $expected} {incr chain} {
+        lappend links $chain
+        lappend intact 1
+        lappend chains [lreverse [lindex $clock $chain]]
+        dict set charged $chain 0
     }
 
-    set errors 0
     for {set tap 1} {$tap < [llength $edges]} {incr tap} {
         set before [lindex $edges [expr {$tap - 1}]]
         set after [lindex $edges $tap]
         set afterCount [llength $after]
         set pointer 0
-        set matched 0
-        set extra 0
+        set owner 0
         set nextLinks {}
 
         for {set chain 0} {$chain < $expected} {incr chain} {
             set link [lindex $links $chain]
             if {$link < 0} {
                 lappend nextLinks -1
+                dict incr charged $chain
                 continue
             }
-            lassign [lindex $before $link] time polarity
+            set time [lindex $before $link 0]
             if {$link + 1 < [llength $before]} {
                 set end [lindex $before [expr {$link + 1}] 0]
             } else {
                 set end $recordEnd
             }
 
+            # edges ahead of the span
+            set first $pointer
             while {$pointer < $afterCount && [lindex $after $pointer 0] <= $time} {
                 incr pointer
             }
+            dict incr charged $owner [expr {$pointer - $first}]
+
+            # edges in the span
             set first $pointer
             while {$pointer < $afterCount && [lindex $after $pointer 0] <= $end} {
                 incr pointer
             }
             set found [expr {$pointer - $first}]
-
-            if {$found > 0 && [lindex $after $first 1] == $polarity} {
-                lappend nextLinks $first
-                lset chains $chain [list {*}[lindex $chains $chain] [lindex $after $first 0]]
-                incr matched
-            } else {
+            if {$found == 0} {
                 lappend nextLinks -1
+                lset intact $chain 0
+                dict incr charged $chain
+            } else {
+                lappend nextLinks $first
+                if {[lindex $intact $chain] && [lindex $after $first 1] == [lindex $clock $chain 1]} {
+                    lset chains $chain [list {*}[lindex $chains $chain] [lindex $after $first 0]]
+                } else {
+                    lset intact $chain 0
+                    dict incr charged $chain
+                }
+                dict incr charged $chain [expr {$found - 1}]
             }
-            if {$found > 1} {
-                incr extra [expr {$found - 1}]
-            }
+            set owner $chain
         }
 
-        incr errors [expr {$expected - $matched + $extra}]
+        # edges after the last span
+        dict incr charged $owner [expr {$afterCount - $pointer}]
         set links $nextLinks
     }
 
     set complete {}
-    foreach chain $chains {
-        if {[llength $chain] == [llength $edges] + 1} {
-            lappend complete $chain
-        }
+    foreach chain $chains flag $intact {
+        lappend complete [expr {$flag ? $chain : {}}]
     }
-    return [list $errors $complete]
+    return [list [dict values $charged] $complete]
 }
 
 # ----------------------------------------------------------------------------
@@ -361,10 +364,30 @@ proc read_run {folder label {condition {}}} {
         }
     }
     lassign [read_edges $tapsPath [dict get $window vdd]] edges recordEnd
-    lassign [match_edges $edges $recordEnd [dict get $window count_start] [dict get $window stop] $label] errors
-    lassign [match_edges $edges $recordEnd [dict get $window start] [dict get $window stop] $label] - chains
+    lassign [match_edges $edges $recordEnd $label] charged complete
+
+    # errors of the record and of the delay window
+    set errors 0
+    set windowErrors 0
+    set windowEdges 0
+    set chains {}
+    foreach edge [lindex $edges 0] count $charged chain $complete {
+        incr errors $count
+        set time [lindex $edge 0]
+        if {$time >= [dict get $window start] && $time <= [dict get $window stop]} {
+            incr windowErrors $count
+            incr windowEdges
+            if {[llength $chain] > 0} {
+                lappend chains $chain
+            }
+        }
+    }
+    if {$windowEdges == 0} {
+        fail "no CLK edge lies in the window of $label"
+    }
+
     set drift [expr {max(abs([dict get $window vbn_drift_pct]), abs([dict get $window vbp_drift_pct]))}]
-    dict create label $label errors $errors drift $drift chains $chains setting $setting
+    dict create label $label errors $errors windowErrors $windowErrors drift $drift chains $chains setting $setting
 }
 
 proc edge_name {polarity} {
@@ -614,20 +637,25 @@ if {[dict exists $sweeps $kind]} {
 }
 
 # edge errors and bias drift
+# Errors outside the delay window are printed but leave the delays, which come
+# from a window in which every edge passed.
 set errors 0
+set windowErrors 0
 set drift 0.0
 foreach run $runs {
     incr errors [dict get $run errors]
+    incr windowErrors [dict get $run windowErrors]
     set drift [expr {max($drift, [dict get $run drift])}]
 }
 figure edge_errors $errors %d
+figure window_edge_errors $windowErrors %d
 figure bias_drift_pct $drift %.4f
 
 if {$drift > $driftLimit} {
     withhold "the bias drifts by [format %.4f $drift] % over the window, more than $driftLimit %, so the bias has not settled"
 }
-if {$errors > 0} {
-    withhold "$errors edges were lost, extra or out of order, so no delay can be taken"
+if {$windowErrors > 0} {
+    withhold "$windowErrors edges of the delay window were lost, extra or out of order, so no delay can be taken"
 }
 
 report_$kind $runs

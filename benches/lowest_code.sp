@@ -9,9 +9,9 @@ lowest_code -- whole line at code 0, 25 MHz, after a stopped clock
 * timing
 * The line starts from its operating point with the clock low; the clock is
 * then stopped 1 us high and 1 us low, and runs until the bias has taken up
-* the kicks of the running legs. Edges are counted from the rising edge that
-* starts the high stop, so the armed trigger nodes must hold through both
-* stops; delays are taken over the last ten cycles.
+* the kicks of the running legs. Every clock edge is counted, so the armed
+* trigger nodes must hold through both stops; delays are taken over the last
+* ten cycles.
 .param period=40n settle=20n cycles=36
 
 * supply and clock
@@ -70,7 +70,6 @@ meas tran next when v(CLK)=$&half rise=$&next_edge
 meas tran stop when v(CLK)=$&half rise=$&last_edge
 meas tran before_stop when v(CLK)=$&half rise=$&before_last_edge
 meas tran run_rise when v(CLK)=$&half rise=$&first_edge
-let count_start = count_rise - 1e-9
 
 * bias drift over the window
 meas tran vbn_first avg v(xline.vbn) from=$&start to=$&next
@@ -147,7 +146,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata taps.txt v(CLK) v(TAP0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5) v(TAP6) v(TAP7) v(TAP8)
 echo "vdd $&supply" > window.txt
-echo "count_start $&count_start" >> window.txt
 echo "start $&start" >> window.txt
 echo "stop $&stop" >> window.txt
 echo "vbn_drift_pct $&vbn_drift" >> window.txt

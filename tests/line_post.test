@@ -69,6 +69,15 @@ proc ::line_post_test::remove_pulse {edges cycle firstTap} {
     return $edges
 }
 
+# The tap stays high from the fall of this cycle to the rise of the next.
+proc ::line_post_test::remove_low_pulse {edges cycle firstTap} {
+    for {set tap $firstTap} {$tap <= 8} {incr tap} {
+        set list [dict get $edges tap$tap]
+        dict set edges tap$tap [lreplace $list [expr {2 * $cycle + 1}] [expr {2 * $cycle + 2}]]
+    }
+    return $edges
+}
+
 proc ::line_post_test::add_pulse {edges tap start width polarity} {
     set list [dict get $edges tap$tap]
     lappend list [list $start $polarity] [list [expr {$start + $width}] [expr {1 - $polarity}]]
@@ -326,13 +335,13 @@ namespace eval ::line_post_test {
             [regexp -line {^TAP0\s+150\.0\s+170\.0$} $output] \
             [regexp -line {^2\s+1120\.0\s+1000\.0$} $output] \
             [figure_names $output]
-    } -result {0 ok 1 1 1 {edge_errors bias_drift_pct stage_delay_mean_ps}}
+    } -result {0 ok 1 1 1 {edge_errors window_edge_errors bias_drift_pct stage_delay_mean_ps}}
 
     # ------------------------------------------------------------------------
     # Edge errors
     # ------------------------------------------------------------------------
 
-    test line_post-2.1 {line dead at TAP0 counts nine errors per expected edge} -body {
+    test line_post-2.1 {line dead at TAP0 counts nine errors per CLK edge} -body {
         set folder [folder]
         set edges [line 4e-9 10 [ps {300 300 300 300 300 300 300 300}] [ps {300 300 300 300 300 300 300 300}]]
         foreach tap {0 1 2 3 4 5 6 7 8} {
@@ -340,37 +349,97 @@ namespace eval ::line_post_test {
         }
         run_files $folder "" $edges
         lassign [post $folder full_code] code output
-        list $code [value $output edge_errors] [regexp {Figures withheld} $output] [figure_names $output]
-    } -result {1 108 1 {edge_errors bias_drift_pct}}
+        list $code [value $output edge_errors] [value $output window_edge_errors] [regexp {Figures withheld} $output] \
+            [figure_names $output]
+    } -result {1 180 108 1 {edge_errors window_edge_errors bias_drift_pct}}
 
-    test line_post-2.2 {pulse lost at TAP3 counts at TAP3 to TAP8} -body {
+    test line_post-2.2 {pulse lost at TAP3 in the window counts at TAP3 to TAP8 and withholds the figures} -body {
         set folder [folder]
         set edges [line 4e-9 10 [ps {300 300 300 300 300 300 300 300}] [ps {300 300 300 300 300 300 300 300}]]
         run_files $folder "" [remove_pulse $edges 4 3]
         lassign [post $folder full_code] code output
-        list $code [value $output edge_errors] [figure_names $output]
-    } -result {1 12 {edge_errors bias_drift_pct}}
+        list $code [value $output edge_errors] [value $output window_edge_errors] [regexp {Figures withheld} $output] \
+            [figure_names $output]
+    } -result {1 12 12 1 {edge_errors window_edge_errors bias_drift_pct}}
 
-    test line_post-2.3 {pulse lost at TAP3 before the window is not counted} -body {
+    test line_post-2.3 {pulse lost at TAP3 before the window is counted and leaves the delays} -body {
         set folder [folder]
-        set edges [line 4e-9 10 [ps {300 300 300 300 300 300 300 300}] [ps {300 300 300 300 300 300 300 300}]]
+        set edges [line 4e-9 10 [ps {390 300 300 300 300 300 300 300}] [ps {260 260 260 260 260 260 260 240}] [outside]]
         run_files $folder "" [remove_pulse $edges 0 3]
         lassign [post $folder full_code] code output
-        list $code [value $output edge_errors]
-    } -result {0 0}
+        list $code [near $output {edge_errors 12 window_edge_errors 0 stage_delay_max_ps 390.0 stage_delay_min_ps 240.0
+            stage_rise_mean_ps 311.25 stage_fall_mean_ps 257.5} 0.06]
+    } -result {0 ok}
 
-    test line_post-2.7 {pulse lost after the count start but before the delay window is counted} -body {
+    test line_post-2.7 {first high pulse of lowest code lost at TAP6 to TAP8 is counted} -body {
+        set folder [folder]
+        set edges [line 40e-9 6 [ps {3950 4100 4100 4100 4100 4100 4100 4100}] [ps {4200 4200 4200 4200 4200 4200 4200 4300}] \
+            [dict create 0,1 300e-12 0,0 300e-12 5,1 300e-12 5,0 300e-12]]
+        run_files $folder "" [remove_pulse $edges 0 6] {start 40e-9 stop 180e-9} -step 20
+        lassign [post $folder lowest_code] code output
+        list $code [near $output {edge_errors 6 window_edge_errors 0 stage_delay_min_ps 3950.0 stage_delay_max_ps 4300.0} 0.06]
+    } -result {0 ok}
+
+    test line_post-2.8 {pulse lost at TAP0 before the window leaves the delay figures to the window} -body {
+        set folder [folder]
+        set edges [line 4e-9 10 [ps {300 300 300 300 300 300 300 300}] [ps {260 260 260 260 260 260 260 420}] [outside]]
+        run_files $folder "" [remove_pulse $edges 1 0]
+        lassign [post $folder full_code] code output
+        list $code [near $output {edge_errors 18 window_edge_errors 0 stage_delay_max_ps 420.0 stage_delay_min_ps 260.0
+            stage_rise_mean_ps 300.0 stage_fall_mean_ps 280.0} 0.06]
+    } -result {0 ok}
+
+    test line_post-2.9 {low pulse lost at TAP8 across either end of the window charges its window edge alone} -body {
+        set results {}
+        foreach cycle {0 1 7 8} {
+            set folder [folder]
+            set edges [line 4e-9 10 [ps {300 300 300 300 300 300 300 300}] [ps {300 300 300 300 300 300 300 300}]]
+            run_files $folder "" [remove_low_pulse $edges $cycle 8]
+            lassign [post $folder full_code] code output
+            lappend results [list $code [value $output edge_errors] [value $output window_edge_errors]]
+        }
+        return $results
+    } -result {{0 2 0} {1 2 1} {1 2 1} {0 2 0}}
+
+    test line_post-2.10 {tap pulses before the first CLK edge reaches them are extra} -body {
         set folder [folder]
         set edges [line 4e-9 10 [ps {300 300 300 300 300 300 300 300}] [ps {300 300 300 300 300 300 300 300}]]
-        run_files $folder "" [remove_pulse $edges 0 3] {count_start 0.5e-9}
+        set edges [add_pulse $edges 0 0.3e-9 100e-12 1]
+        set edges [add_pulse $edges 8 2.0e-9 100e-12 1]
+        run_files $folder "" $edges
         lassign [post $folder full_code] code output
-        list $code [value $output edge_errors] [figure_names $output]
-    } -result {1 12 {edge_errors bias_drift_pct}}
+        set usual [list $code [near $output {edge_errors 4 window_edge_errors 0 stage_delay_max_ps 300.0
+            stage_delay_min_ps 300.0} 0.06]]
 
-    test line_post-2.8 {early count start leaves the delay figures to the window} -body {
-        lassign [clean_case full_code {300 300 300 300 300 300 300 300} {260 260 260 260 260 260 260 420} {} {count_start 0.5e-9}] code output
-        list $code [near $output {edge_errors 0 stage_delay_max_ps 420.0 stage_delay_min_ps 260.0} 0.06]
-    } -result {0 ok}
+        # with the first CLK edge in the window they are window errors
+        set folder [folder]
+        run_files $folder "" $edges {start 0.5e-9}
+        lassign [post $folder full_code] code output
+        list {*}$usual $code [value $output edge_errors] [value $output window_edge_errors]
+    } -result {0 ok 1 4 4}
+
+    test line_post-2.11 {glitch at TAP5 carried on to TAP8 counts two extra edges at each tap} -body {
+        set folder [folder]
+        set edges [line 4e-9 10 [ps {300 300 300 300 300 300 300 300}] [ps {300 300 300 300 300 300 300 300}]]
+        set fallAtTap5 [lindex [dict get $edges tap5] 9 0]
+        foreach tap {5 6 7 8} {
+            set edges [add_pulse $edges $tap [expr {$fallAtTap5 + 600e-12 + ($tap - 5) * 300e-12}] 100e-12 1]
+        }
+        run_files $folder "" $edges
+        lassign [post $folder full_code] code output
+        list $code [value $output edge_errors] [value $output window_edge_errors] [regexp {Figures withheld} $output]
+    } -result {1 8 8 1}
+
+    test line_post-2.12 {glitch after the last CLK edge carried on to TAP8 counts at both taps} -body {
+        set folder [folder]
+        set edges [line 4e-9 10 [ps {300 300 300 300 300 300 300 300}] [ps {300 300 300 300 300 300 300 300}]]
+        set lastAtTap7 [lindex [dict get $edges tap7] end 0]
+        set edges [add_pulse $edges 7 [expr {$lastAtTap7 + 700e-12}] 100e-12 1]
+        set edges [add_pulse $edges 8 [expr {$lastAtTap7 + 1000e-12}] 100e-12 1]
+        run_files $folder "" $edges
+        lassign [post $folder full_code] code output
+        list $code [value $output edge_errors] [value $output window_edge_errors] [regexp {stage_delay_max_ps} $output]
+    } -result {0 4 0 1}
 
     test line_post-2.4 {glitch at TAP5 counts two extra edges} -body {
         set folder [folder]
@@ -378,24 +447,24 @@ namespace eval ::line_post_test {
         set fallAtTap5 [lindex [dict get $edges tap5] 9 0]
         run_files $folder "" [add_pulse $edges 5 [expr {$fallAtTap5 + 600e-12}] 100e-12 1]
         lassign [post $folder mismatch] code output
-        list $code [value $output edge_errors] [figure_names $output]
-    } -result {1 2 {edge_errors bias_drift_pct}}
+        list $code [value $output edge_errors] [value $output window_edge_errors] [figure_names $output]
+    } -result {1 2 2 {edge_errors window_edge_errors bias_drift_pct}}
 
-    test line_post-2.5 {tap of the wrong polarity loses every edge from that tap on} -body {
+    test line_post-2.5 {taps of the wrong polarity lose every edge from there on, their first toggle is extra} -body {
         set folder [folder]
         set edges [line 4e-9 10 [ps {300 300 300 300 300 300 300 300}] [ps {300 300 300 300 300 300 300 300}]]
         foreach tap {6 7 8} {
             dict set edges tap$tap [lmap edge [dict get $edges tap$tap] {list [lindex $edge 0] [expr {1 - [lindex $edge 1]}]}]
         }
-        # an inverted tap starts high, so its first edge falls
+        # an inverted tap goes high ahead of the clock
         set first [lindex [dict get $edges clk] 0 0]
         foreach tap {6 7 8} {
             dict set edges tap$tap [linsert [dict get $edges tap$tap] 0 [list [expr {$first - 500e-12}] 1]]
         }
         run_files $folder "" $edges
         lassign [post $folder full_code] code output
-        list $code [value $output edge_errors]
-    } -result {1 36}
+        list $code [value $output edge_errors] [value $output window_edge_errors]
+    } -result {1 63 36}
 
     test line_post-2.6 {errors add up over the runs of a sweep} -body {
         set folder [folder]
@@ -414,8 +483,8 @@ namespace eval ::line_post_test {
             run_files $folder $label $edges [list temp $temperature]
         }
         lassign [post $folder temperature_sweep_long] code output
-        list $code [value $output edge_errors] [figure_names $output]
-    } -result {1 112 {edge_errors bias_drift_pct}}
+        list $code [value $output edge_errors] [value $output window_edge_errors] [figure_names $output]
+    } -result {1 184 112 {edge_errors window_edge_errors bias_drift_pct}}
 
     # ------------------------------------------------------------------------
     # Mismatch
@@ -440,7 +509,7 @@ namespace eval ::line_post_test {
     # Supply and temperature sweeps
     # ------------------------------------------------------------------------
 
-    proc sweep {kind labels vdds rise fall {windows {}}} {
+    proc sweep {kind labels vdds rise fall {windows {}} {lost {}}} {
         set folder [folder]
         foreach label $labels vdd $vdds riseDelay $rise fallDelay $fall {
             # unequal stages with the same mean
@@ -454,7 +523,11 @@ namespace eval ::line_post_test {
             if {[dict exists $windows $label]} {
                 lappend windowArgs {*}[dict get $windows $label]
             }
-            run_files $folder $label [line $period 10 [ps $riseStages] [ps $fallStages] [outside]] $windowArgs
+            set edges [line $period 10 [ps $riseStages] [ps $fallStages] [outside]]
+            if {[dict exists $lost $label]} {
+                set edges [remove_pulse $edges {*}[dict get $lost $label]]
+            }
+            run_files $folder $label $edges $windowArgs
         }
         post $folder $kind
     }
@@ -490,7 +563,7 @@ namespace eval ::line_post_test {
         lassign [sweep temperature_sweep_long $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
             {1199.7 1199.7 1199.7 1199.7 1199.7} {985 985 985 985 985}] code output
         list $code [regexp {temp_m20 and temp_0 give identical delays} $output] [figure_names $output]
-    } -result {1 1 {edge_errors bias_drift_pct}}
+    } -result {1 1 {edge_errors window_edge_errors bias_drift_pct}}
 
     test line_post-4.6 {two equal runs among five fail, rising and falling equal alone do not} -body {
         lassign [sweep temperature_sweep_long $temperatureLabels {1.2 1.2 1.2 1.2 1.2} \
@@ -531,7 +604,7 @@ namespace eval ::line_post_test {
     test line_post-4.12 {three-point temperature sweep with identical runs fails} -body {
         lassign [sweep temperature_sweep $shortLabels {1.2 1.2 1.2} {1000 1000 1010} {1100 1100 1111}] code output
         list $code [regexp {temp_m20 and temp_27 give identical delays} $output] [figure_names $output]
-    } -result {1 1 {edge_errors bias_drift_pct}}
+    } -result {1 1 {edge_errors window_edge_errors bias_drift_pct}}
 
     test line_post-4.13 {three-point temperature sweep missing its 105 C run fails} -body {
         set folder [folder]
@@ -542,6 +615,19 @@ namespace eval ::line_post_test {
         lassign [post $folder temperature_sweep] code output
         list $code [regexp {temp_105} $output]
     } -result {1 1}
+
+    test line_post-4.14 {errors before the window add up over the runs of a sweep and leave its figures} -body {
+        lassign [sweep supply_sweep $supplyLabels {1.08 1.20 1.32} {1020 1000 1010} {1100 1105 1108} {} \
+            {vdd_1p08 {0 6} vdd_1p32 {1 8}}] code output
+        list $code [near $output {edge_errors 8 window_edge_errors 0 delay_change_pct 2.000 delay_change_rise_pct 2.000
+            delay_change_fall_pct 0.723982} 0.0015]
+    } -result {0 ok}
+
+    test line_post-4.15 {window error in one run of a sweep withholds its figures} -body {
+        lassign [sweep supply_sweep $supplyLabels {1.08 1.20 1.32} {1020 1000 1010} {1100 1105 1108} {} \
+            {vdd_1p08 {0 6} vdd_1p32 {4 8}}] code output
+        list $code [value $output edge_errors] [value $output window_edge_errors] [figure_names $output]
+    } -result {1 8 2 {edge_errors window_edge_errors bias_drift_pct}}
 
     test line_post-4.9 {supply sweep run at the wrong supply and with identical runs fails} -body {
         lassign [sweep supply_sweep $supplyLabels {1.20 1.20 1.32} {1020 1000 1010} {1100 1105 1108}] code output
@@ -612,13 +698,13 @@ namespace eval ::line_post_test {
     test line_post-6.1 {VBP drift above 0.1 % withholds the figures} -body {
         lassign [clean_case full_code {300 300 300 300 300 300 300 300} {300 300 300 300 300 300 300 300} {} {vbp_drift_pct -0.15}] code output
         list $code [figure_names $output] [value $output bias_drift_pct] [regexp {Figures withheld} $output]
-    } -result {1 {edge_errors bias_drift_pct} 0.1500 1}
+    } -result {1 {edge_errors window_edge_errors bias_drift_pct} 0.1500 1}
 
     test line_post-6.2 {VBN drift above 0.1 % in one run of a sweep withholds the figures} -body {
         lassign [sweep supply_sweep $supplyLabels {1.08 1.20 1.32} {1000 1000 1000} {1000 1000 1000} \
             {vdd_1p32 {vbn_drift_pct 0.12}}] code output
         list $code [figure_names $output] [value $output bias_drift_pct]
-    } -result {1 {edge_errors bias_drift_pct} 0.1200}
+    } -result {1 {edge_errors window_edge_errors bias_drift_pct} 0.1200}
 
     # ------------------------------------------------------------------------
     # Inputs that must fail
@@ -665,9 +751,20 @@ namespace eval ::line_post_test {
         }
     } -result {1 1 {}}
 
-    test line_post-7.17 {count start after the window start} -body {
+    test line_post-7.17 {window with a count start fails as an unknown key} -body {
+        set folder [folder]
+        set edges [line 40e-9 6 [ps {4100 4100 4100 4100 4100 4100 4100 4100}] [ps {4200 4200 4200 4200 4200 4200 4200 4200}]]
+        write_taps [file join $folder taps.txt] 1.2 $edges -step 20
+        write_window [file join $folder window.txt] {vdd 1.2 count_start 0.5e-9 start 40e-9 stop 180e-9
+            vbn_drift_pct 0.02 vbp_drift_pct -0.08}
+        lassign [post $folder lowest_code] code output
+        list $code [regexp {error: \S+window.txt line 2 has the unknown key count_start} $output] [figure_names $output]
+    } -result {1 1 {}}
+
+    test line_post-7.18 {clock without an edge in the record} -body {
         broken full_code {
-            run_files $folder "" $edges {count_start 9e-9}
+            dict set edges clk {}
+            run_files $folder "" $edges
         }
     } -result {1 1 {}}
 
