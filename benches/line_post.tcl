@@ -87,7 +87,8 @@ proc spread {values} {
 # Window file
 # ----------------------------------------------------------------------------
 
-# Edges are counted over the whole record, delays over start to stop.
+# Edges are counted from the first CLK edge of the record to stop, delays
+# over start to stop.
 proc read_window {path} {
     global windowKeys optionalKeys
     if {![file isfile $path]} {
@@ -367,14 +368,19 @@ proc read_run {folder label {condition {}}} {
     lassign [match_edges $edges $recordEnd $label] charged complete
 
     # errors of the record and of the delay window
+    # CLK edges after the window's end are left out: the record may end
+    # before they reach TAP8.
     set errors 0
     set windowErrors 0
     set windowEdges 0
     set chains {}
     foreach edge [lindex $edges 0] count $charged chain $complete {
-        incr errors $count
         set time [lindex $edge 0]
-        if {$time >= [dict get $window start] && $time <= [dict get $window stop]} {
+        if {$time > [dict get $window stop]} {
+            continue
+        }
+        incr errors $count
+        if {$time >= [dict get $window start]} {
             incr windowErrors $count
             incr windowEdges
             if {[llength $chain] > 0} {

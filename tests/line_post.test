@@ -351,7 +351,7 @@ namespace eval ::line_post_test {
         lassign [post $folder full_code] code output
         list $code [value $output edge_errors] [value $output window_edge_errors] [regexp {Figures withheld} $output] \
             [figure_names $output]
-    } -result {1 180 108 1 {edge_errors window_edge_errors bias_drift_pct}}
+    } -result {1 144 108 1 {edge_errors window_edge_errors bias_drift_pct}}
 
     test line_post-2.2 {pulse lost at TAP3 in the window counts at TAP3 to TAP8 and withholds the figures} -body {
         set folder [folder]
@@ -389,7 +389,7 @@ namespace eval ::line_post_test {
             stage_rise_mean_ps 300.0 stage_fall_mean_ps 280.0} 0.06]
     } -result {0 ok}
 
-    test line_post-2.9 {low pulse lost at TAP8 across either end of the window charges its window edge alone} -body {
+    test line_post-2.9 {low pulse lost at TAP8 across either end of the window charges its window edge alone, none after the end} -body {
         set results {}
         foreach cycle {0 1 7 8} {
             set folder [folder]
@@ -399,7 +399,7 @@ namespace eval ::line_post_test {
             lappend results [list $code [value $output edge_errors] [value $output window_edge_errors]]
         }
         return $results
-    } -result {{0 2 0} {1 2 1} {1 2 1} {0 2 0}}
+    } -result {{0 2 0} {1 2 1} {1 1 1} {0 0 0}}
 
     test line_post-2.10 {tap pulses before the first CLK edge reaches them are extra} -body {
         set folder [folder]
@@ -430,16 +430,18 @@ namespace eval ::line_post_test {
         list $code [value $output edge_errors] [value $output window_edge_errors] [regexp {Figures withheld} $output]
     } -result {1 8 8 1}
 
-    test line_post-2.12 {glitch after the last CLK edge carried on to TAP8 counts at both taps} -body {
+    test line_post-2.12 {CLK edges after the window's end are not judged, so a record cut off before TAP8 reads clean} -body {
         set folder [folder]
         set edges [line 4e-9 10 [ps {300 300 300 300 300 300 300 300}] [ps {300 300 300 300 300 300 300 300}]]
-        set lastAtTap7 [lindex [dict get $edges tap7] end 0]
-        set edges [add_pulse $edges 7 [expr {$lastAtTap7 + 700e-12}] 100e-12 1]
-        set edges [add_pulse $edges 8 [expr {$lastAtTap7 + 1000e-12}] 100e-12 1]
+        foreach tap {5 6 7 8} {
+            dict set edges tap$tap [lrange [dict get $edges tap$tap] 0 end-2]
+        }
+        set lastAtTap4 [lindex [dict get $edges tap4] end 0]
+        set edges [add_pulse $edges 4 [expr {$lastAtTap4 + 700e-12}] 100e-12 1]
         run_files $folder "" $edges
         lassign [post $folder full_code] code output
         list $code [value $output edge_errors] [value $output window_edge_errors] [regexp {stage_delay_max_ps} $output]
-    } -result {0 4 0 1}
+    } -result {0 0 0 1}
 
     test line_post-2.4 {glitch at TAP5 counts two extra edges} -body {
         set folder [folder]
@@ -464,7 +466,7 @@ namespace eval ::line_post_test {
         run_files $folder "" $edges
         lassign [post $folder full_code] code output
         list $code [value $output edge_errors] [value $output window_edge_errors]
-    } -result {1 63 36}
+    } -result {1 51 36}
 
     test line_post-2.6 {errors add up over the runs of a sweep} -body {
         set folder [folder]
@@ -484,7 +486,7 @@ namespace eval ::line_post_test {
         }
         lassign [post $folder temperature_sweep_long] code output
         list $code [value $output edge_errors] [value $output window_edge_errors] [figure_names $output]
-    } -result {1 184 112 {edge_errors window_edge_errors bias_drift_pct}}
+    } -result {1 148 112 {edge_errors window_edge_errors bias_drift_pct}}
 
     # ------------------------------------------------------------------------
     # Mismatch
