@@ -1,12 +1,13 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# sweep.tcl -- runs the points of a sweep at once, then its post
+# sweep.tcl -- runs the points of a sweep, then its post
 # ============================================================================
 
 # signoff runs this as a command bench, once a corner, in $SIGNOFF_DIR with
 # the corner's models in $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST.
-# Each point is its own ngspice run of benches/sweep_point.sp, so that the
-# points of one corner run side by side and not one after another.
+# Each point is its own ngspice run of benches/sweep_point.sp. The points run
+# one after another, because signoff already keeps one worker on each core
+# and more runs than cores lengthen every run's CPU time.
 
 # sweep, label and set value of each point
 set points {
@@ -86,23 +87,16 @@ if {[string first @label@ $body] < 0} {
     fail "sweep_point.sp names no file by @label@"
 }
 
-# write every deck, then start every run
-set runs {}
+# run each point in turn; a failed or broken run fails the bench
+set failed {}
 foreach {label value} $values {
     set deck [file join $folder point_$label.sp]
     set channel [open $deck w]
     puts $channel [point_deck $kind $key $label $value $body]
     close $channel
     set log [file join $folder point_$label.log]
-    set pipe [open "|sh -c {cd '$folder' && exec ngspice -b '$deck' > '$log' 2>&1}" r]
-    lappend runs $label $pipe $log
-    puts "started $label at $key = $value"
-}
-
-# wait for each run; a failed or broken run fails the bench
-set failed {}
-foreach {label pipe log} $runs {
-    if {[catch {close $pipe} message]} {
+    puts "running $label at $key = $value"
+    if {[catch {exec sh -c "cd '$folder' && exec ngspice -b '$deck' > '$log' 2>&1"} message]} {
         lappend failed "$label ($message)"
         continue
     }

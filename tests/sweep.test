@@ -135,6 +135,18 @@ namespace eval ::sweep_test {
         list [regexp {\n\.param trim0=0\n} $text] [regexp {\n\.param trim1=1\n} $text]
     } -result {1 1}
 
+    test sweep-2.5 {the points run one after another, never two at once} -body {
+        # Each stand-in run marks itself busy, waits, and fails if another
+        # run is busy; it also logs its start so the count of runs is known.
+        set folder [setup {
+            if [ -e busy ]; then echo "Error: two runs at once"; exit 4; fi
+            touch busy; echo run >> starts; sleep 0.2; rm -f busy; exit 0
+        }]
+        lassign [drive $folder temperature_sweep] code output
+        list [regexp {two runs at once|runs failed} $output] \
+            [llength [split [string trim [read_file [file join $folder starts]]] \n]]
+    } -result {0 3}
+
     test sweep-3.1 {a run that exits with an error fails the sweep} -body {
         set folder [setup {exit 3}]
         lassign [drive $folder supply_sweep] code output
