@@ -42,7 +42,9 @@ xsource7  0   idle_p source vbn7  vbp7  vcn7  vcp7  selhi7  selhib7  vdd 0 stage
 * ----------------------------------------------------------------------------
 * The reference has started and every line has settled long before 3 us.
 * The masters' select and rail switches run in triode by design and are not
-* counted, nor are the lower devices of the short masters' series pairs.
+* counted, nor are the lower devices of the short masters' series pairs and
+* of the helpers' stacks. At code 31 the low bits run through their second
+* cascodes; at code 7 the masters' amplifiers, helpers and feeds are counted.
 
 .save v(vbn31) v(vbp31) v(vbn7) v(vbp7) v(vcn7) v(vcp7)
 .save
@@ -52,10 +54,10 @@ xsource7  0   idle_p source vbn7  vbp7  vcn7  vcp7  selhi7  selhib7  vdd 0 stage
 + @n.xdac31.xmnu2.nsg13_lv_nmos[vds] @n.xdac31.xmnu2.nsg13_lv_nmos[vdss]
 + @n.xdac31.xmnu3.nsg13_lv_nmos[vds] @n.xdac31.xmnu3.nsg13_lv_nmos[vdss]
 + @n.xdac31.xmnu4.nsg13_lv_nmos[vds] @n.xdac31.xmnu4.nsg13_lv_nmos[vdss]
-+ @n.xdac31.xmncu.nsg13_lv_nmos[vds] @n.xdac31.xmncu.nsg13_lv_nmos[vdss]
-+ @n.xdac31.xmnc0.nsg13_lv_nmos[vds] @n.xdac31.xmnc0.nsg13_lv_nmos[vdss]
-+ @n.xdac31.xmnc1.nsg13_lv_nmos[vds] @n.xdac31.xmnc1.nsg13_lv_nmos[vdss]
-+ @n.xdac31.xmnc2.nsg13_lv_nmos[vds] @n.xdac31.xmnc2.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmnchu.nsg13_lv_nmos[vds] @n.xdac31.xmnchu.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmnch0.nsg13_lv_nmos[vds] @n.xdac31.xmnch0.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmnch1.nsg13_lv_nmos[vds] @n.xdac31.xmnch1.nsg13_lv_nmos[vdss]
++ @n.xdac31.xmnch2.nsg13_lv_nmos[vds] @n.xdac31.xmnch2.nsg13_lv_nmos[vdss]
 + @n.xdac31.xmnc3.nsg13_lv_nmos[vds] @n.xdac31.xmnc3.nsg13_lv_nmos[vdss]
 + @n.xdac31.xmnc4.nsg13_lv_nmos[vds] @n.xdac31.xmnc4.nsg13_lv_nmos[vdss]
 + @n.xdac31.xmsink_short1.nsg13_lv_nmos[vds] @n.xdac31.xmsink_short1.nsg13_lv_nmos[vdss]
@@ -65,13 +67,15 @@ xsource7  0   idle_p source vbn7  vbp7  vcn7  vcp7  selhi7  selhib7  vdd 0 stage
 + @n.xdac31.xmpu2.nsg13_lv_pmos[vds] @n.xdac31.xmpu2.nsg13_lv_pmos[vdss]
 + @n.xdac31.xmpu3.nsg13_lv_pmos[vds] @n.xdac31.xmpu3.nsg13_lv_pmos[vdss]
 + @n.xdac31.xmpu4.nsg13_lv_pmos[vds] @n.xdac31.xmpu4.nsg13_lv_pmos[vdss]
-+ @n.xdac31.xmpcu.nsg13_lv_pmos[vds] @n.xdac31.xmpcu.nsg13_lv_pmos[vdss]
-+ @n.xdac31.xmpc0.nsg13_lv_pmos[vds] @n.xdac31.xmpc0.nsg13_lv_pmos[vdss]
-+ @n.xdac31.xmpc1.nsg13_lv_pmos[vds] @n.xdac31.xmpc1.nsg13_lv_pmos[vdss]
-+ @n.xdac31.xmpc2.nsg13_lv_pmos[vds] @n.xdac31.xmpc2.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmpchu.nsg13_lv_pmos[vds] @n.xdac31.xmpchu.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmpch0.nsg13_lv_pmos[vds] @n.xdac31.xmpch0.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmpch1.nsg13_lv_pmos[vds] @n.xdac31.xmpch1.nsg13_lv_pmos[vdss]
++ @n.xdac31.xmpch2.nsg13_lv_pmos[vds] @n.xdac31.xmpch2.nsg13_lv_pmos[vdss]
 + @n.xdac31.xmpc3.nsg13_lv_pmos[vds] @n.xdac31.xmpc3.nsg13_lv_pmos[vdss]
 + @n.xdac31.xmpc4.nsg13_lv_pmos[vds] @n.xdac31.xmpc4.nsg13_lv_pmos[vdss]
 + @n.xdac31.xmsource_short1.nsg13_lv_pmos[vds] @n.xdac31.xmsource_short1.nsg13_lv_pmos[vdss]
++ @n.xsink31.xsink_short.nsg13_lv_nmos[vds] @n.xsink31.xsink_short.nsg13_lv_nmos[vdss]
++ @n.xsource31.xsource_short.nsg13_lv_pmos[vds] @n.xsource31.xsource_short.nsg13_lv_pmos[vdss]
 + @n.xdac7.xmnuu.nsg13_lv_nmos[vds] @n.xdac7.xmnuu.nsg13_lv_nmos[vdss]
 + @n.xdac7.xmnu0.nsg13_lv_nmos[vds] @n.xdac7.xmnu0.nsg13_lv_nmos[vdss]
 + @n.xdac7.xmnu1.nsg13_lv_nmos[vds] @n.xdac7.xmnu1.nsg13_lv_nmos[vdss]
@@ -86,6 +90,19 @@ xsource7  0   idle_p source vbn7  vbp7  vcn7  vcp7  selhi7  selhib7  vdd 0 stage
 + @n.xdac7.xmcp0.nsg13_lv_nmos[vds] @n.xdac7.xmcp0.nsg13_lv_nmos[vdss]
 + @n.xdac7.xmcp1.nsg13_lv_nmos[vds] @n.xdac7.xmcp1.nsg13_lv_nmos[vdss]
 + @n.xdac7.xmcp2.nsg13_lv_nmos[vds] @n.xdac7.xmcp2.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmsink_helper_cascode.nsg13_lv_nmos[vds] @n.xdac7.xmsink_helper_cascode.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmsink_amp_mirror.nsg13_lv_nmos[vds] @n.xdac7.xmsink_amp_mirror.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmsource_feedu.nsg13_lv_nmos[vds] @n.xdac7.xmsource_feedu.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmsource_feed0.nsg13_lv_nmos[vds] @n.xdac7.xmsource_feed0.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmsource_feed1.nsg13_lv_nmos[vds] @n.xdac7.xmsource_feed1.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmsource_feed2.nsg13_lv_nmos[vds] @n.xdac7.xmsource_feed2.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmsource_amp_tail.nsg13_lv_nmos[vds] @n.xdac7.xmsource_amp_tail.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmsink_amp_copyu.nsg13_lv_nmos[vds] @n.xdac7.xmsink_amp_copyu.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmsink_amp_copy0.nsg13_lv_nmos[vds] @n.xdac7.xmsink_amp_copy0.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmsink_amp_copy1.nsg13_lv_nmos[vds] @n.xdac7.xmsink_amp_copy1.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmsink_amp_copy2.nsg13_lv_nmos[vds] @n.xdac7.xmsink_amp_copy2.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmsource_amp_plus.nsg13_lv_nmos[vds] @n.xdac7.xmsource_amp_plus.nsg13_lv_nmos[vdss]
++ @n.xdac7.xmsource_amp_minus.nsg13_lv_nmos[vds] @n.xdac7.xmsource_amp_minus.nsg13_lv_nmos[vdss]
 + @n.xdac7.xmpuu.nsg13_lv_pmos[vds] @n.xdac7.xmpuu.nsg13_lv_pmos[vdss]
 + @n.xdac7.xmpu0.nsg13_lv_pmos[vds] @n.xdac7.xmpu0.nsg13_lv_pmos[vdss]
 + @n.xdac7.xmpu1.nsg13_lv_pmos[vds] @n.xdac7.xmpu1.nsg13_lv_pmos[vdss]
@@ -100,8 +117,19 @@ xsource7  0   idle_p source vbn7  vbp7  vcn7  vcp7  selhi7  selhib7  vdd 0 stage
 + @n.xdac7.xmcn0.nsg13_lv_pmos[vds] @n.xdac7.xmcn0.nsg13_lv_pmos[vdss]
 + @n.xdac7.xmcn1.nsg13_lv_pmos[vds] @n.xdac7.xmcn1.nsg13_lv_pmos[vdss]
 + @n.xdac7.xmcn2.nsg13_lv_pmos[vds] @n.xdac7.xmcn2.nsg13_lv_pmos[vdss]
-+ @n.xsink31.xsink_short.nsg13_lv_nmos[vds] @n.xsink31.xsink_short.nsg13_lv_nmos[vdss]
-+ @n.xsource31.xsource_short.nsg13_lv_pmos[vds] @n.xsource31.xsource_short.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmsource_helper_cascode.nsg13_lv_pmos[vds] @n.xdac7.xmsource_helper_cascode.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmsource_amp_mirror.nsg13_lv_pmos[vds] @n.xdac7.xmsource_amp_mirror.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmsink_feedu.nsg13_lv_pmos[vds] @n.xdac7.xmsink_feedu.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmsink_feed0.nsg13_lv_pmos[vds] @n.xdac7.xmsink_feed0.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmsink_feed1.nsg13_lv_pmos[vds] @n.xdac7.xmsink_feed1.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmsink_feed2.nsg13_lv_pmos[vds] @n.xdac7.xmsink_feed2.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmsink_amp_tail.nsg13_lv_pmos[vds] @n.xdac7.xmsink_amp_tail.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmsource_amp_copyu.nsg13_lv_pmos[vds] @n.xdac7.xmsource_amp_copyu.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmsource_amp_copy0.nsg13_lv_pmos[vds] @n.xdac7.xmsource_amp_copy0.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmsource_amp_copy1.nsg13_lv_pmos[vds] @n.xdac7.xmsource_amp_copy1.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmsource_amp_copy2.nsg13_lv_pmos[vds] @n.xdac7.xmsource_amp_copy2.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmsink_amp_plus.nsg13_lv_pmos[vds] @n.xdac7.xmsink_amp_plus.nsg13_lv_pmos[vdss]
++ @n.xdac7.xmsink_amp_minus.nsg13_lv_pmos[vds] @n.xdac7.xmsink_amp_minus.nsg13_lv_pmos[vdss]
 + @n.xsink7.xsink_long.nsg13_lv_nmos[vds] @n.xsink7.xsink_long.nsg13_lv_nmos[vdss]
 + @n.xsink7.xsink_cascode.nsg13_lv_nmos[vds] @n.xsink7.xsink_cascode.nsg13_lv_nmos[vdss]
 + @n.xsource7.xsource_long.nsg13_lv_pmos[vds] @n.xsource7.xsource_long.nsg13_lv_pmos[vdss]
@@ -114,7 +142,7 @@ tran 5n 3u
 * least Vds - Vdsat at code 31, short segments
 * A device that is not found leaves m at its preset -1 V, so the row fails.
 let margin = 1
-foreach device xmnuu xmnu0 xmnu1 xmnu2 xmnu3 xmnu4 xmncu xmnc0 xmnc1 xmnc2 xmnc3 xmnc4 xmsink_short1
+foreach device xmnuu xmnu0 xmnu1 xmnu2 xmnu3 xmnu4 xmnchu xmnch0 xmnch1 xmnch2 xmnc3 xmnc4 xmsink_short1
   let m = -1
   let vds = 0
   let vdss = 0
@@ -125,7 +153,7 @@ foreach device xmnuu xmnu0 xmnu1 xmnu2 xmnu3 xmnu4 xmncu xmnc0 xmnc1 xmnc2 xmnc3
     let margin = m
   end
 end
-foreach device xmpuu xmpu0 xmpu1 xmpu2 xmpu3 xmpu4 xmpcu xmpc0 xmpc1 xmpc2 xmpc3 xmpc4 xmsource_short1
+foreach device xmpuu xmpu0 xmpu1 xmpu2 xmpu3 xmpu4 xmpchu xmpch0 xmpch1 xmpch2 xmpc3 xmpc4 xmsource_short1
   let m = -1
   let vds = 0
   let vdss = 0
@@ -162,7 +190,7 @@ let margin_code31_mv = 1000 * margin
 
 * least Vds - Vdsat at code 7, long segments and cascodes
 let margin = 1
-foreach device xmnuu xmnu0 xmnu1 xmnu2 xmncu xmnc0 xmnc1 xmnc2 xmsink_long xmsink_cascode xmcpu xmcp0 xmcp1 xmcp2
+foreach device xmnuu xmnu0 xmnu1 xmnu2 xmncu xmnc0 xmnc1 xmnc2 xmsink_long xmsink_cascode xmcpu xmcp0 xmcp1 xmcp2 xmsink_helper_cascode xmsink_amp_mirror xmsource_feedu xmsource_feed0 xmsource_feed1 xmsource_feed2 xmsource_amp_tail xmsink_amp_copyu xmsink_amp_copy0 xmsink_amp_copy1 xmsink_amp_copy2 xmsource_amp_plus xmsource_amp_minus
   let m = -1
   let vds = 0
   let vdss = 0
@@ -173,7 +201,7 @@ foreach device xmnuu xmnu0 xmnu1 xmnu2 xmncu xmnc0 xmnc1 xmnc2 xmsink_long xmsin
     let margin = m
   end
 end
-foreach device xmpuu xmpu0 xmpu1 xmpu2 xmpcu xmpc0 xmpc1 xmpc2 xmsource_long xmsource_cascode xmcnu xmcn0 xmcn1 xmcn2
+foreach device xmpuu xmpu0 xmpu1 xmpu2 xmpcu xmpc0 xmpc1 xmpc2 xmsource_long xmsource_cascode xmcnu xmcn0 xmcn1 xmcn2 xmsource_helper_cascode xmsource_amp_mirror xmsink_feedu xmsink_feed0 xmsink_feed1 xmsink_feed2 xmsink_amp_tail xmsource_amp_copyu xmsource_amp_copy0 xmsource_amp_copy1 xmsource_amp_copy2 xmsink_amp_plus xmsink_amp_minus
   let m = -1
   let vds = 0
   let vdss = 0

@@ -9,10 +9,11 @@ full_code -- whole line at code 31, 250 MHz
 * timing
 * The line starts from its operating point with the clock low, and the clock
 * runs warm-up cycles until the bias has taken up the load of the running
-* legs; the control section counts them. The short masters run at a quarter
-* of the leg current, so VBN recovers from the first cycles slowly and 110
-* cycles pass before the window.
-.param period=4n settle=20n cycles=120
+* legs. The short masters run at a quarter of the leg current, without the
+* masters' amplifiers of codes 0 to 7, and VBN and VBP come within 0.06 % of
+* their settled levels in 35 cycles at every corner, so the five-cycle
+* window follows them.
+.param period=4n settle=20n cycles=40
 
 * supply and clock
 Vdd VDD 0 {vdd}
@@ -48,9 +49,9 @@ Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
 .control
 run
 
-* counting window, the last ten of the cycles
-let first_edge = 110
-let last_edge = first_edge + 10
+* counting window, the last five of the cycles
+let first_edge = 35
+let last_edge = first_edge + 5
 let next_edge = first_edge + 1
 let before_last_edge = last_edge - 1
 meas tran supply avg v(VDD) from=100n to=200n

@@ -9,8 +9,10 @@ line_code3 -- whole line at code 3, 100 MHz
 * timing
 * The line starts from its operating point with the clock low, and the clock
 * runs warm-up cycles until the bias has taken up the load of the running
-* legs; the control section counts them.
-.param period=10n settle=20n cycles=45
+* legs. The masters' amplifiers bring VBN back within 0.05 % of its settled
+* level in 15 cycles at fast, 105 C, the slowest corner, so the five-cycle
+* window follows them.
+.param period=10n settle=20n cycles=20
 
 * supply and clock
 Vdd VDD 0 {vdd}
@@ -42,9 +44,9 @@ Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
 .control
 run
 
-* counting window, the last ten of the cycles
-let first_edge = 35
-let last_edge = first_edge + 10
+* counting window, the last five of the cycles
+let first_edge = 15
+let last_edge = first_edge + 5
 let next_edge = first_edge + 1
 let before_last_edge = last_edge - 1
 meas tran supply avg v(VDD) from=100n to=200n

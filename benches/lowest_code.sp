@@ -9,10 +9,10 @@ lowest_code -- whole line at code 0, 25 MHz, after a stopped clock
 * timing
 * The line starts from its operating point with the clock low; the clock is
 * then stopped 1 us high and 1 us low, and runs until the bias has taken up
-* the kicks of the running legs. Every clock edge is counted, so the armed
-* trigger nodes must hold through both stops; delays are taken over the last
-* ten cycles.
-.param period=40n settle=20n cycles=36
+* the kicks of the running legs, 11 cycles at fast, 105 C. Every clock edge
+* is counted, so the armed trigger nodes must hold through both stops; delays
+* are taken over the last five cycles.
+.param period=40n settle=20n cycles=16
 
 * supply and clock
 Vdd VDD 0 {vdd}
@@ -60,11 +60,10 @@ run
 * counting window
 meas tran supply avg v(VDD) from=100n to=200n
 let half = supply / 2
-let first_edge = 28
-let last_edge = 38
+let first_edge = 12
+let last_edge = first_edge + 5
 let next_edge = first_edge + 1
 let before_last_edge = last_edge - 1
-meas tran count_rise when v(CLK)=$&half rise=1
 meas tran start when v(CLK)=$&half rise=$&first_edge
 meas tran next when v(CLK)=$&half rise=$&next_edge
 meas tran stop when v(CLK)=$&half rise=$&last_edge

@@ -9,8 +9,8 @@ step_control -- code 3 at a 100 ps and a 50 ps maximum step
 * timing
 * The line starts from its operating point with the clock low, and the clock
 * runs warm-up cycles until the bias has taken up the load of the running
-* legs; the control section counts them.
-.param period=10n settle=20n cycles=45
+* legs, as in line_code3.
+.param period=10n settle=20n cycles=20
 
 * supply and clock
 Vdd VDD 0 {vdd}
@@ -54,9 +54,9 @@ foreach index 1 2
     tran 500p $&stop_time 0 50p
   end
 
-  * counting window, the last ten of the cycles
-  let first_edge = 35
-  let last_edge = first_edge + 10
+  * counting window, the last five of the cycles
+  let first_edge = 15
+  let last_edge = first_edge + 5
   let next_edge = first_edge + 1
   let before_last_edge = last_edge - 1
   meas tran supply avg v(VDD) from=100n to=200n

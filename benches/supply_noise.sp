@@ -10,7 +10,7 @@ supply_noise -- whole line at code 3, 100 MHz, 7 MHz on VDD
 * The line starts from its operating point with the clock low, and the clock
 * runs warm-up cycles until the bias has taken up the load of the running
 * legs; the control section counts them.
-.param period=10n settle=20n cycles=65 ripple=50m
+.param period=10n settle=20n cycles=44 ripple=50m
 
 * supply and clock
 * The sine, 50 mV peak to peak, starts with the clock.
@@ -45,7 +45,7 @@ Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
 run
 
 * counting window, two sine periods at the end of the cycles
-let first_edge = 35
+let first_edge = 15
 let last_edge = first_edge + 29
 let next_edge = first_edge + 1
 let before_last_edge = last_edge - 1

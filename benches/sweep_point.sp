@@ -10,10 +10,10 @@ sweep_point -- whole line at code 3, 100 MHz, one point of a sweep
 * timing
 * The line starts from its operating point with the clock low, and the clock
 * runs warm-up cycles until the bias has taken up the load of the running
-* legs; the control section counts them. At 105 C the bias recovers from
-* the first cycles with a time constant near 125 ns, so 45 cycles pass
-* before the window.
-.param period=10n settle=20n cycles=55
+* legs. The masters' amplifiers bring VBN back within 0.05 % of its settled
+* level in 15 cycles at fast, 105 C, the slowest corner, so the five-cycle
+* window follows them.
+.param period=10n settle=20n cycles=20
 
 * supply and clock
 Vdd VDD 0 {vdd}
@@ -54,9 +54,9 @@ Rtemperature temperature 0 1meg
 .control
 run
 
-* counting window, the last ten of the cycles
-let first_edge = 45
-let last_edge = first_edge + 10
+* counting window, the last five of the cycles
+let first_edge = 15
+let last_edge = first_edge + 5
 let next_edge = first_edge + 1
 let before_last_edge = last_edge - 1
 meas tran supply avg v(VDD) from=1n to=15n

@@ -88,6 +88,40 @@ size master_source_select_short  p  2    0.13  1  "a quarter of a source_select_
 size master_source_switch_short  p  1    0.13  1  "a quarter of a source_switch, always on"
 
 # ----------------------------------------------------------------------------
+# Master amplifiers, codes 0 to 7
+# ----------------------------------------------------------------------------
+
+# Each amplifier's tail mirrors quarter-width copies of the opposite DAC's
+# units, so its gm follows the code as the masters' does, through a wide
+# diode whose low overdrive leaves the tail its headroom at slow, code 7. A helper is five master fingers in series, a
+# tenth of its long master, and is fed a tenth of the code current, so the
+# master itself still carries n + 1 units. Each mirror device is an eighth
+# of the long master at an eighth of its current, so its diode sits at the
+# line's own level and the amplifier's pair sees equal drains.
+size sink_helper          n  4    1.5   1  "a sink_long finger"
+size sink_helper_cascode  n  0.7  0.3   1  "a sixth of the master's cascode, so the helper sees the master's Vds"
+size sink_helper_select   n  1    0.13  1  "on for codes 0 to 7"
+size sink_helper_feed     p  2    6     1  "a sixth of a DAC unit, the helper's own current; W/L tracks the unit over temperature"
+size sink_enable          p  4    0.13  1  "static, on for codes 0 to 7"
+size sink_amp_copy        n  1    4     1  "half an nMOS DAC unit"
+size sink_amp_tail        p  32   1     8  "weak inversion, about 0.1 V of Vdsat"
+size sink_amp_pair        p  16   1     4  "weak inversion for headroom at slow, code 7, and 0.6 mV offset sigma"
+size sink_amp_mirror      n  4    3     1  "a quarter of the long master"
+size source_helper        p  6    0.5   1  "a source_long finger"
+size source_helper_cascode p 1    0.3   1  "a sixth of the master's cascode, so the helper sees the master's Vds"
+size source_helper_select p  2    0.13  1  "on for codes 0 to 7"
+size source_helper_feed   n  1    12    1  "a sixth of a DAC unit, the helper's own current; wide, so its ratio holds over the corners"
+size source_enable        n  2    0.13  1  "static, on for codes 0 to 7"
+size source_amp_copy      p  2    2     1  "half a pMOS DAC unit"
+size source_amp_tail      n  16   1     4  "weak inversion, about 0.1 V of Vdsat"
+size source_amp_pair      n  8    1     2  "weak inversion for headroom at slow, code 7, and 1.4 mV offset sigma"
+size source_amp_mirror    p  6    1     1  "a quarter of the long master"
+size steer_p              p  1    0.13  1  "static, drives cascode gates only"
+size steer_n              n  0.5  0.13  1  "static, drives cascode gates only"
+size replica_switch_p     p  8    0.13  1  "static, 30 uA at code 7 with about 30 mV"
+size replica_switch_n     n  4    0.13  1  "static, 20 uA at code 7"
+
+# ----------------------------------------------------------------------------
 # Cascode bias replicas
 # ----------------------------------------------------------------------------
 
@@ -117,15 +151,23 @@ size decoupling_vcp      p  20   4     2  "80 um2, keeps the cascode gate's ripp
 # Supply feed-forward
 # ----------------------------------------------------------------------------
 
-# Each stage runs near 15 uA, gm times its load is 2.4 to 2.7, and its
-# resistor and capacitor put the output pole near 13 MHz, so the legs'
-# current falls against VDD from DC to 10 MHz (an AC probe of the legs'
-# current against VDD, code 3, tt).
-size feed_n              n  2    2     1  "gate on VCP, which follows VDD; 16 uA"
-size feed_p              p  8    2     1  "gate on VCN, which follows VSS; 14 uA"
-size feed_resistor       r  1    100   1  "rppd, 26 kOhm"
+# Each stage runs near weak inversion from a fixed bias copy, so its gm does
+# not move with the code. Its gate follows its diode below about 1 MHz and
+# the rail that it senses above, set by the diode's 1/gm and its capacitor. The sizes come from an AC sweep of the legs'
+# current against VDD at 7 MHz with the masters' amplifiers running (code 3,
+# tt, slow and fast), matched to the slope that the reference gives at DC.
+size feed_n              n  15   2     5  "five feed_n_diode fingers, near 4.4 uA"
+size feed_n_diode        n  3    2     1  "sets feed_n's current"
+size feed_n_bias         p  1    8     1  "a quarter of MPVC's current, 0.6 uA"
+size feed_p              p  21   2     7  "seven feed_p_diode fingers, near 4.3 uA"
+size feed_p_diode        p  3    2     1  "sets feed_p's current"
+size feed_p_bias         n  1    6     1  "a quarter of a DAC input diode's current, 0.6 uA"
+size feed_gate_cap_n     p  20   8     2  "160 um2 to VDD, so the gate follows VDD above 1 MHz"
+size feed_gate_cap_p     n  20   8     2  "160 um2 to VSS, so the gate stays put above 1 MHz"
+size feed_resistor_n     r  1    110   1  "rppd, 29 kOhm"
+size feed_resistor_p     r  1    180   1  "rppd, 47 kOhm"
 size feed_cap_n          c  18   18    1  "MIM, 0.49 pF onto VBN"
-size feed_cap_p          c  20   20    1  "MIM, 0.6 pF onto VBP"
+size feed_cap_p          c  18   18    1  "MIM, 0.49 pF onto VBP"
 
 # ----------------------------------------------------------------------------
 # Estimated wire loads

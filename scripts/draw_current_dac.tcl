@@ -81,7 +81,12 @@ set branches {U 1 0 1 1 2 2 4 3 8 4 16}
 foreach {tag weight} $branches {
     set gate [expr {$tag eq "U" ? "NG" : "NGS$tag"}]
     device MNU$tag unit_n         NS$tag $gate    VSS     VSS $weight
-    device MNC$tag unit_cascode_n VBP    NCASCODE NS$tag  VSS $weight
+    if {$tag in {3 4}} {
+        device MNC$tag unit_cascode_n VBP NCASCODE_HIGH NS$tag VSS $weight "off for codes 0 to 7, where its parked source would leak into VBP when hot"
+    } else {
+        device MNC$tag  unit_cascode_n source_sum NCASCODE_LOW  NS$tag VSS $weight "codes 0 to 7"
+        device MNCH$tag unit_cascode_n VBP        NCASCODE_HIGH NS$tag VSS $weight "codes 8 to 31"
+    }
 }
 for {set k 0} {$k < 5} {incr k} {
     device MNTN$k gate_switch   NGS$k CODE$k  NG  VSS
@@ -97,7 +102,12 @@ for {set k 0} {$k < 5} {incr k} {
 foreach {tag weight} $branches {
     set gate [expr {$tag eq "U" ? "PG" : "PUG$tag"}]
     device MPU$tag unit_p         PS$tag $gate    VDD    VDD $weight
-    device MPC$tag unit_cascode_p VBN    PCASCODE PS$tag VDD $weight
+    if {$tag in {3 4}} {
+        device MPC$tag unit_cascode_p VBN PCASCODE_HIGH PS$tag VDD $weight "off for codes 0 to 7, where its parked source would leak out of VBN when hot"
+    } else {
+        device MPC$tag  unit_cascode_p sink_sum PCASCODE_LOW  PS$tag VDD $weight "codes 0 to 7"
+        device MPCH$tag unit_cascode_p VBN      PCASCODE_HIGH PS$tag VDD $weight "codes 8 to 31"
+    }
 }
 for {set k 0} {$k < 5} {incr k} {
     device MPTN$k gate_switch   PUG$k CODE$k  PG  VSS
@@ -114,7 +124,7 @@ for {set k 0} {$k < 5} {incr k} {
 # so every DAC unit carries a whole leg unit and the long masters copy their
 # legs one to one; for codes 8 to 31 a unit is a quarter of a leg unit and
 # the short masters copy a quarter of their legs.
-device Msink_cascode      master_sink_cascode      VBN               VCN    sink_drain        VSS
+device Msink_cascode      master_sink_cascode      sink_sum          VCN    sink_drain        VSS
 device Msink_long         master_sink_long         sink_drain        VBN    sink_long_source  VSS
 device Msink_select_long  master_sink_select_long  sink_long_source  SELHIB sink_long_tail    VSS
 device Msink_switch_long  master_sink_switch_long  sink_long_tail    VDD    VSS               VSS
@@ -127,7 +137,7 @@ device Msink_switch_short master_sink_switch_short sink_short_tail   VDD    VSS 
 # Source master on VBP
 # ----------------------------------------------------------------------------
 
-device Msource_cascode      master_source_cascode      VBP                 VCP    source_drain        VDD
+device Msource_cascode      master_source_cascode      source_sum          VCP    source_drain        VDD
 device Msource_long         master_source_long         source_drain        VBP    source_long_source  VDD
 device Msource_select_long  master_source_select_long  source_long_source  SELHI  source_long_tail    VDD
 device Msource_switch_long  master_source_switch_long  source_long_tail    VSS    VDD                 VDD
@@ -137,22 +147,123 @@ device Msource_select_short master_source_select_short source_short_source SELHI
 device Msource_switch_short master_source_switch_short source_short_tail   VSS    VDD                 VDD
 
 # ----------------------------------------------------------------------------
+# Master amplifiers, codes 0 to 7
+# ----------------------------------------------------------------------------
+
+# For codes 0 to 7 the units of the low bits and the long master meet at a
+# summing node, and an amplifier drives the bias line so that the summing
+# node follows it. The line then recovers from the legs' kicks through the
+# amplifier's gm times the master's gain onto the summing node, about five
+# times faster than through the master's own gm, at every code. For codes 8
+# to 31 the amplifiers are off, the low bits' units feed the line through
+# their second cascodes, and the short master is a plain diode again.
+set low_bits {U 1 0 1 1 2 2 4}
+
+# series stack of equal fingers from top to bottom, one gate
+proc stack {name size count top gate bottom bulk} {
+    set below $top
+    for {set finger 1} {$finger <= $count} {incr finger} {
+        set next [expr {$finger < $count ? "[string tolower [string range $name 1 end]]_series$finger" : $bottom}]
+        device $name$finger $size $below $gate $next $bulk
+        set below $next
+    }
+}
+
+# Each steered cascode gate line is passed for codes 0 to 7 (low) or 8 to 31
+# (high) by a transmission gate, since a lone pass device left a line
+# charged at power-up where the line's level sat near its threshold, and is
+# held at the rail that turns its cascodes off otherwise.
+proc steer {line gate range off} {
+    if {$range eq "low"} {
+        lassign {SELHIB SELHI} on_n on_p
+    } else {
+        lassign {SELHI SELHIB} on_n on_p
+    }
+    set codes [expr {$range eq "low" ? "0 to 7" : "8 to 31"}]
+    device M${line}N steer_n $line $on_n $gate VSS 1 "passes $gate for codes $codes"
+    device M${line}P steer_p $line $on_p $gate VDD 1 "passes $gate for codes $codes"
+    if {$off eq "VDD"} {
+        device M${line}O steer_p $line $on_n VDD VDD 1 "holds $line at VDD otherwise"
+    } else {
+        device M${line}O steer_n $line $on_p VSS VSS 1 "holds $line at VSS otherwise"
+    }
+}
+
+# The units of the low bits are steered by their cascodes' gates, so no
+# switch carries a unit's current.
+steer PCASCODE_LOW  PCASCODE low  VDD
+steer PCASCODE_HIGH PCASCODE high VDD
+steer NCASCODE_LOW  NCASCODE low  VSS
+steer NCASCODE_HIGH NCASCODE high VSS
+
+# Parking of the summing nodes for codes 8 to 31, which carry no current
+# there and would otherwise float.
+device Msink_park   steer_n sink_sum   SELHI VBN VSS 1 "parks sink_sum on VBN for codes 8 to 31"
+device Msource_park steer_n source_sum SELHI VBP VSS 1 "parks source_sum on VBP for codes 8 to 31"
+
+# sink side: helper, its feed and the amplifier on VBN
+device Msink_helper_cascode sink_helper_cascode sink_sum VCN sink_helper_drain VSS
+stack  Msink_helper sink_helper 3 sink_helper_drain sink_sum sink_helper_source VSS
+device Msink_helper_select  sink_helper_select  sink_helper_source SELHIB VSS VSS
+device Msink_feed_enable    sink_enable         sink_feed_supply   SELHI  VDD VDD
+foreach {tag weight} $low_bits {
+    set gate [expr {$tag eq "U" ? "PG" : "PUG$tag"}]
+    device Msink_feed$tag sink_helper_feed sink_sum $gate sink_feed_supply VDD $weight
+}
+device Msink_amp_enable     source_enable       sink_amp_return    SELHIB VSS VSS
+foreach {tag weight} $low_bits {
+    set gate [expr {$tag eq "U" ? "NG" : "NGS$tag"}]
+    device Msink_amp_copy$tag sink_amp_copy sink_amp_bias $gate sink_amp_return VSS $weight
+}
+device Msink_amp_bias      sink_amp_tail       sink_amp_bias      sink_amp_bias VDD VDD
+device Msink_amp_tail      sink_amp_tail       sink_amp_tail      sink_amp_bias VDD VDD
+device Msink_amp_plus  sink_amp_pair sink_amp_diode sink_sum       sink_amp_tail VDD
+device Msink_amp_minus sink_amp_pair VBN            VBN            sink_amp_tail VDD
+device Msink_amp_diode  sink_amp_mirror sink_amp_diode sink_amp_diode VSS VSS
+device Msink_amp_mirror sink_amp_mirror VBN            sink_amp_diode VSS VSS
+
+# source side: helper, its feed and the amplifier on VBP
+device Msource_helper_cascode source_helper_cascode source_sum VCP source_helper_drain VDD
+stack  Msource_helper source_helper 3 source_helper_drain source_sum source_helper_source VDD
+device Msource_helper_select  source_helper_select  source_helper_source SELHI  VDD VDD
+device Msource_feed_enable    source_enable         source_feed_return   SELHIB VSS VSS
+foreach {tag weight} $low_bits {
+    set gate [expr {$tag eq "U" ? "NG" : "NGS$tag"}]
+    device Msource_feed$tag source_helper_feed source_sum $gate source_feed_return VSS $weight
+}
+device Msource_amp_enable     sink_enable           source_amp_supply    SELHI  VDD VDD
+foreach {tag weight} $low_bits {
+    set gate [expr {$tag eq "U" ? "PG" : "PUG$tag"}]
+    device Msource_amp_copy$tag source_amp_copy source_amp_bias $gate source_amp_supply VDD $weight
+}
+device Msource_amp_bias      source_amp_tail       source_amp_bias      source_amp_bias VSS VSS
+device Msource_amp_tail      source_amp_tail       source_amp_tail      source_amp_bias VSS VSS
+device Msource_amp_plus  source_amp_pair source_amp_diode source_sum       source_amp_tail VSS
+device Msource_amp_minus source_amp_pair VBP              VBP              source_amp_tail VSS
+device Msource_amp_diode  source_amp_mirror source_amp_diode source_amp_diode VDD VDD
+device Msource_amp_mirror source_amp_mirror VBP              source_amp_diode VDD VDD
+
+# ----------------------------------------------------------------------------
 # Cascode bias replicas
 # ----------------------------------------------------------------------------
 
-# Each replica is fed by uncascoded copies of the unit and of bits 0 to 2.
-device MCNU unit_p VCN PG VDD VDD 1 "unit copy for VCN"
+# Each replica is fed by uncascoded copies of the unit and of bits 0 to 2
+# through one switch, open for codes 8 to 31, where no long segment is
+# selected, so the replicas then carry nothing.
+device MCNU unit_p vcn_feed PG VDD VDD 1 "unit copy for VCN"
 foreach {k weight} {0 1 1 2 2 4} {
-    device MCN$k unit_p VCN PUG$k VDD VDD $weight "bit copy for VCN"
+    device MCN$k unit_p vcn_feed PUG$k VDD VDD $weight "bit copy for VCN"
 }
-device MCNF unit_p VCN PG VDD VDD 4 "fixed copies for VCN, so the drop changes less than the code"
+device MCNF unit_p vcn_feed PG VDD VDD 4 "fixed copies for VCN, so the drop changes less than the code"
+device MCNS replica_switch_p VCN SELHI vcn_feed VDD
 device MCND cascode_n_diode  VCN VCN VCN_drop VSS
 resistor RCN cascode_n_resistor VCN_drop VSS
 
-device MCPU unit_n VCP NG VSS VSS 1 "unit copy for VCP"
+device MCPU unit_n vcp_feed NG VSS VSS 1 "unit copy for VCP"
 foreach {k weight} {0 1 1 2 2 4} {
-    device MCP$k unit_n VCP NGS$k VSS VSS $weight "bit copy for VCP"
+    device MCP$k unit_n vcp_feed NGS$k VSS VSS $weight "bit copy for VCP"
 }
+device MCPS replica_switch_n VCP SELHIB vcp_feed VSS
 device MCPD cascode_p_diode  VCP            VCP VCP_triode VDD
 device MCPT cascode_p_triode VCP_triode     VCP VDD        VDD
 
@@ -173,13 +284,24 @@ device MDCP decoupling_vcp VDD VCP VDD VDD
 # the legs. The sink side's common-source stage turns VDD into a node that
 # falls as VDD rises, the source side's into one that rises faster than VDD,
 # and a MIM capacitor carries each onto its bias line, so that the legs'
-# current still falls as VDD rises.
-device    MFN feed_n         NFEED VCP VSS VSS
-resistor  RFN feed_resistor  VDD   NFEED
-capacitor CFN feed_cap_n     NFEED VBN
-device    MFP feed_p         PFEED VCN VDD VDD
-resistor  RFP feed_resistor  PFEED VSS
-capacitor CFP feed_cap_p     PFEED VBP
+# current still falls as VDD rises. Each stage's gate sits on a diode, which
+# sets its current, and on a capacitor to the rail that the gate must follow
+# above about 1 MHz. An rppd between diode and gate, tried first, left the
+# operating point without a solution in gmin stepping (a singular matrix at
+# the gate).
+device    MFBN  feed_n_bias        FDN   PCASCODE VDD VDD
+device    MFDN  feed_n_diode       FDN   FDN      VSS VSS
+device    MCGN  feed_gate_cap_n    VDD   FDN      VDD VDD
+device    MFN   feed_n             NFEED FDN      VSS VSS
+resistor  RFN   feed_resistor_n    VDD   NFEED
+capacitor CFN   feed_cap_n         NFEED VBN
+
+device    MFBP  feed_p_bias        FDP   IREF     VSS VSS
+device    MFDP  feed_p_diode       FDP   FDP      VDD VDD
+device    MCGP  feed_gate_cap_p    VSS   FDP      VSS VSS
+device    MFP   feed_p             PFEED FDP      VDD VDD
+resistor  RFP   feed_resistor_p    PFEED VSS
+capacitor CFP   feed_cap_p         PFEED VBP
 
 # ----------------------------------------------------------------------------
 # Schematic
