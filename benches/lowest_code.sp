@@ -58,7 +58,7 @@ Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
 run
 
 * counting window
-meas tran supply avg v(VDD) from=100n to=200n
+meas tran supply avg v(VDD) from=1n to=15n
 let half = supply / 2
 let first_edge = 12
 let last_edge = first_edge + 5
