@@ -207,6 +207,105 @@ are still open, with the attempts made on each.
     row. The spread is open (stage_spread, bias_kickback in
     signoff/pending).
 
+2.13 Slow recovery of VBN and VBP
+    When the clock starts after an idle time, the legs' rail-end nodes have
+    floated higher than they do between two edges, and the first edges
+    draw about 35 fC from VBN. The line then recovers through its master
+    alone: an AC probe of the line's impedance at code 3 (reference, DAC
+    and array at their operating point, clock low) gives 10.6 pF behind
+    7.6 kOhm at tt and 11.0 kOhm at fast, 105 C, a time constant of 80 to
+    114 ns, and in line_code3 at fast VBN needed 35 to 45 cycles to settle
+    within the bench's 0.1 % drift check. Cutting the decoupling does not
+    help: with a half and a quarter of it VBN still took 25 and 20 cycles,
+    because the floating nodes of the legs keep creeping for many cycles,
+    and the stage spread with mismatch off rose from 1.78 to 2.83 and
+    4.24 % (line_code3, tt, one-off decks). For codes 0 to 7 the units of
+    the low bits and the long master now meet at a summing node
+    (sink_sum, source_sum), and an amplifier drives the line so that the
+    summing node follows it; a helper diode of a sixth of the master holds
+    the summing node's pole above the loop's crossover and is fed a sixth
+    of the code current, so the master still carries n + 1 units. The
+    amplifier's tail mirrors copies of the code current, so its gm and
+    the loop's crossover follow the code. The line's impedance at code 3
+    falls to 2.9 kOhm at tt and 3.8 kOhm at fast, and to 7.8 kOhm at
+    code 0 against about 30 kOhm, with no peak in frequency at code 0, 3
+    or 7 at tt, slow and fast. In one-off decks of line_code3 VBN then
+    moves 0.03 % over a five-cycle window that starts at cycle 14 at fast,
+    105 C (0.01 % at tt and slow), and at code 0, fast, over one that
+    starts at cycle 11 of 25 MHz, against 35 to 45 and 28 cycles before.
+
+2.14 Summing node joined to its line by a switch
+    For codes 8 to 31 the summing node was first joined to VBN by an nMOS
+    switch that carried the low bits' current. At ss, 1.08 V, -20 C VBN
+    sits near 0.6 V, the switch barely conducted, sink_sum rose to VDD and
+    VBN fell 39 mV at code 31. The low bits now have two cascodes each, one
+    into the summing node and one into the line, steered by their gates
+    (PCASCODE_LOW and PCASCODE_HIGH and their nMOS counterparts), so no
+    switch carries a unit's current; bits 3 and 4 take the high line too.
+
+2.15 Gate lines left charged at power-up
+    A lone nMOS pass device passing NCASCODE (0.67 V at ss, -20 C) onto the
+    steered gate line left the line at 0.85 V after the supply ramp of
+    dac_headroom, since its Vgs was close to its threshold, and the low
+    cascodes went into triode by 60 mV. Every steered line is passed by a
+    transmission gate; a single pMOS pass on NCASCODE_HIGH left VBP at
+    0.51 V at code 31, slow.
+
+2.16 Offset of the masters' amplifiers
+    The helper's share of the master current moves with the amplifier's
+    offset as exp(Vos/nUT), so the offset becomes an error of the unit
+    current. With a mirror load of unrelated size the source side's
+    amplifier read -24 mV at ss, 1.08 V, 105 C, code 7. Part of it was
+    leakage: the cascodes of bits 3 and 4, off at codes 0 to 7 with their
+    unit's source parked at VDD, conducted 2 uA into VBP at 105 C; their
+    gates now sit on the high steered line and are off. The rest was the
+    pair's drain mismatch; each mirror device is now a fraction of its
+    long master at the same current density, so its diode sits at the
+    line's level. The offset is within 2.5 mV at every corner and code.
+
+2.17 Helper ratio against temperature
+    A single narrow helper (0.8/1.5 um against four-micron master
+    fingers) took 8.9 % of the master current at -20 C and 9.5 % at
+    105 C, and its feed, a narrow copy of the unit, moved the other way,
+    so the sink master moved 1.2 % over the temperature range (DC
+    operating points, code 3, tt). The sink helper is now three master
+    fingers in series and its feed a 2/6 um copy of the 4/2 um unit, whose
+    W/L tracks over temperature, trimmed to the helper's share. At the
+    operating point (clock low, tt, slow and fast, -20 and 105 C) the sink
+    master carries -0.9 to +0.3 % and the source master -1.4 to +1.6 % off
+    n + 1 units at code 3, and +0.8 to +1.5 % and +1.2 to +2.9 % at code 0,
+    where the helpers take a little less than their share.
+
+2.18 Amplifier headroom at slow, code 7
+    At ss, 1.08 V the sink line sits at 0.46 V for code 7, which leaves the
+    pMOS pair and its tail 0.62 V. Tails made of DAC unit copies, whose
+    overdrive is the unit's, ran 54 mV into triode (dac_headroom). Each
+    tail now mirrors half-width unit copies through a wide diode in weak
+    inversion, and the pairs are wide; dac_headroom reads 4.6 mV at -20 C
+    and 2.1 mV at 105 C (slow) with the amplifiers' devices counted.
+
+2.19 Phase margin of the helper
+    A helper of five master fingers in series has its gates on the summing
+    node and a transit frequency 25 times lower than one finger, and the
+    line's impedance peaked 14 to 84 % above its DC value at code 0 and 3;
+    in line_code3 VBN overshot by 0.15 % and settled only after 22 cycles
+    at fast. Three fingers and half-width tail copies give no peak, and
+    VBN settles without overshoot.
+
+2.20 Short masters at half current
+    A short master of one leg finger at half the leg current would double
+    its gm at full code. At ss, 1.08 V, 105 C it left the nMOS DAC's
+    cascodes under VBP 39 mV in triode at code 31 (dac_headroom), so the
+    short masters stay one series pair at a quarter of the leg current.
+
+2.21 Floating segments at full code
+    For codes 8 to 31 the long segments are deselected, yet their
+    cascodes stayed biased, so each trigger node charged the deselected
+    segment's drain node at every edge. The cascode replicas are now off
+    for codes 8 to 31 (VCN near VSS, VCP near VDD), which removes that
+    load and 12.5 uA of replica current: the cell array takes 584 uW in
+    place of 682 uW at code 31, tt (one-off deck with one supply a block).
+
 3. Delay Cell
 -------------
 
@@ -386,8 +485,9 @@ are still open, with the attempts made on each.
     holds about 520 core-minutes, 65 minutes on 8 cores if no core idles.
     The sign-off run on the supply feed-forward took 93 minutes, with the
     slope-code and crossing runs of this design sharing the cores for its
-    first 40 minutes. The 30-minute aim is open in signoff/pending
-    (ci_time).
+    first 40 minutes. The masters' amplifiers, the shorter warm-ups and
+    windows of section 4.13 and the sweep points in sequence took the run
+    to @CPU@ (section 5.7).
 
 4.9 First cycles after the operating point
     Every line bench now starts from the DC operating point with the clock
@@ -400,19 +500,25 @@ are still open, with the attempts made on each.
     code 3, tt, 105 C, VBN fell 6.8 mV within 50 ns and came back with a
     time constant near 125 ns (a one-off deck of line_code3 with the bias
     lines written out). The hold never covered this, which is why the
-    sweeps withheld their figures at 105 C. The code-3 sweeps now wait 45
-    cycles before their window, mismatch and supply_noise 35, full_code 110
-    (section 2.10) and lowest_code 28 after its two stops.
+    sweeps withheld their figures at 105 C. The code-3 sweeps then waited
+    45 cycles before their window, mismatch and supply_noise 35, full_code
+    110 (section 2.10) and lowest_code 28 after its two stops; section 4.13
+    gives the warm-ups that the masters' amplifiers allow.
 
 4.10 Sweep points side by side
     supply_sweep and temperature_sweep ran their points one after another
     in one deck, so temperature_sweep alone took 64 to 70 minutes of the
     sign-off run. Each is now a command bench: benches/sweep.tcl writes one
     deck a point from benches/sweep_point.sp with the corner's models and
-    cells, sets the point's supply or temperature after them, starts every
-    point at once, fails on a run that exits with an error or reports one,
-    and then runs the same post. tests/sweep.test checks the decks it
-    writes and its failures with a stand-in simulator.
+    cells, sets the point's supply or temperature after them, fails on a
+    run that exits with an error or reports one, and then runs the same
+    post. The points first ran all at once, so about 20 ngspice runs shared
+    the 8 cores of a sign-off run and each run's CPU time grew with the
+    load: a code-3 run of 32 cycles took 340 s of CPU with seven others
+    beside it against about 8 s a cycle alone. The points now run one after
+    another inside their worker (tests/sweep.test, sweep-2.5 fails two runs
+    at once); the bench's warm-up of section 4.13 keeps the three points
+    short.
 
 4.11 Three temperatures in the sign-off sweep
     temperature_sweep ran five temperatures at each corner, 15 of the 45
@@ -426,6 +532,29 @@ are still open, with the attempts made on each.
     Run once on the final netlist, it gives the same 2.080, 3.231 and
     3.389 % as the sign-off sweep: at 0 and 60 C no edge departs further
     from its 27 C value than at -20 or 105 C.
+
+4.12 Edges counted after the warm-up only
+    Every line bench but lowest_code counted its edges only from the start
+    of its delay window, so the first high pulse after the clock starts,
+    which dies at TAP6 to TAP8 in every code-3 run, showed in no figure.
+    The post now follows every CLK edge from the first one to the window's
+    end, counts a tap edge ahead of any clock edge as an extra, prints the
+    errors inside the delay window apart (window_edge_errors) and withholds
+    the delays only for those. CLK edges after the window's end are left
+    out: a first version counted them too, and every code-3 run then lost
+    the three edges that the record ends before they reach TAP8 (tests
+    line_post-2.1 to 2.12). Function at code 3, 100 MHz, has its own row,
+    function_code3, on the supply sweep's edges at every corner.
+
+4.13 Warm-up and window of the line benches
+    The delay window was ten cycles, and the warm-up followed the slow
+    recovery of VBN (45 cycles at code 3, 110 at code 31, 28 at code 0).
+    The stage delays in the window repeat from cycle to cycle once the bias
+    has settled, so five cycles suffice, and the warm-ups follow the
+    recovery of section 2.13 at the slowest corner: 15 cycles at code 3,
+    35 at code 31 (VBP at fast, where the code-31 dip is now 4 mV in place
+    of 18 mV, since the feed-forward no longer amplifies the cascode lines'
+    disturbance onto the bias lines) and 11 after the stops at code 0.
 
 5. Open Rows and Attempts
 -------------------------
@@ -484,9 +613,16 @@ are still open, with the attempts made on each.
     2.6 % to spare. Its two stages take 31 uA at code 3 but 57 uA at
     code 31 (operating points of the AC probe, tt), because their gates sit
     on the cascode bias lines, and VCN falls from 0.560 to 0.401 V and VCP
-    rises from 0.536 to 0.618 V as the code's low bits fill. Gates on PG and
-    NG, which do not move with the code, would hold them near 31 uA at every
-    code; that change is not made or run.
+    rises from 0.536 to 0.618 V as the code's low bits fill.
+
+    The stages now sit on their own diodes, fed by fixed copies of the
+    reference's bias, and run near weak inversion at about 4.4 uA each
+    (section 5.6); the cascode replicas are off for codes 8 to 31, and with
+    them the deselected long segments, which the trigger nodes had charged
+    at every edge (section 2.21). full_code reads 0.802 mW at tt, 0.651 and
+    0.661 mW at slow (-20 and 105 C) and 0.991 mW at fast (sign-off run),
+    so the row keeps 0.118 mW against the 0.92 mW kept for the wiring of the
+    drawn array (error_budget.rst, section 5).
 
 5.4 Stage sigma at code 3
     The row asks for 3 % or less in each of ten fixed seeds. The first cut
@@ -600,3 +736,42 @@ are still open, with the attempts made on each.
     uA at code 3, tt (the AC probe's operating point), and 57 uA at code 31
     (section 5.3). The sign-off run reads 1.23 % (falling; rising 0.947 %,
     supply_noise, tt), and the row is met.
+
+    With the gates on the cascode lines the stages' gain followed the
+    corner, and the same bench read 5.86 % at slow. Each stage now sits on
+    its own diode, fed by a fixed copy of the reference's bias, with a
+    capacitor to the rail that its gate must follow above about 1 MHz, and
+    runs near weak inversion at about 4.4 uA. The masters' amplifiers hold
+    the lines up to about 10 MHz and so fight a charge put onto them, so
+    the sizes were chosen with an AC sweep of the legs' current against VDD
+    at 7 MHz (reference, DAC and array at code 3, the legs' sensitivity
+    taken from each line's response and the master's gm/I) at tt, slow and
+    fast, matched to the slope that the reference gives at 1 kHz: -56 and
+    -48 %/V (sink, source) at tt against -43 and -48 %/V at 1 kHz, -91 and
+    -113 against -68 and -78 at slow, -16 and -26 against -33 and -38 at
+    fast. Without any feed-forward the amplifiers leave 3.18 % at tt
+    (one-off supply_noise deck). supply_noise reads @NOISE_TT@ at tt
+    (sign-off run), and 1.214 % (rising; falling 1.071 %) at slow and
+    1.111 % (rising; falling 0.909 %) at fast (signoff sim, once, before the
+    last trim of the helpers' feeds).
+
+5.7 CPU time of the sign-off run
+    The corner landing's sign-off run was about 520 core-minutes, most of it
+    warm-up while VBN and VBP recovered from the first edges. Three changes
+    were tried, each with one-off decks of line_code3 and full_code:
+
+    * less decoupling on VBN and VBP: a half and a quarter of it still left
+      VBN settling for 25 and 20 cycles at fast, and the stage spread with
+      mismatch off rose from 1.78 to 2.83 and 4.24 % at tt; not kept
+      (section 2.13);
+    * short masters at half the leg current, to double their gm at full
+      code: the nMOS DAC's cascodes under VBP went 39 mV into triode at
+      slow, 105 C; not kept (section 2.20);
+    * amplifiers on the masters for codes 0 to 7, the feed-forward on fixed
+      bias copies and the cascode replicas off above code 7, with five-cycle
+      windows, warm-ups of 15, 35 and 11 cycles and the sweep points in
+      sequence: kept. Each added DAC device costs time at every step of
+      every line run, and a code-3 cycle takes about 19 % more CPU time
+      than on the corner landing's netlist (one-off decks of 8 cycles).
+
+    The sign-off run of .ci/run took @CPU@.

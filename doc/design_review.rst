@@ -10,7 +10,7 @@ the worst corner, the first cut was reviewed from its netlists, benches and
 sign-off logs, and the changed plan was read again against the measured
 figures. Each finding is kept below with its severity, the fix taken or the
 reason for none, and the run that covers it. Results are from the schematic
-netlist; section 6 lists what was run and what was not.
+netlist; section 7 lists what was run and what was not.
 
 1. Review of the Plan
 ---------------------
@@ -69,7 +69,7 @@ following table.
      - reference_headroom, slow: 2.07 mV, met. The supply-slope branch added
        since (MPV, RV, MPI) took current from the summing diode and cut the
        margin from 20.5 mV: the least device is now MPS at slope code 3.
-       Crossings (section 5): -11.5 mV at ff, 1.32 V, 105 C, wcs with slope
+       Crossings (section 6): -11.5 mV at ff, 1.32 V, 105 C, wcs with slope
        code 0 (MPSC); open in signoff/pending (crossings).
    * - R5
      - Start-up and stability figures that pass a dead or half-started
@@ -157,7 +157,7 @@ table.
        dac_headroom prints the least margin.
      - dac_headroom, slow, from current_reference: 8.2 mV (-20 C) and
        2.8 mV (105 C), met with little to spare. At ff, 105 C the sink
-       master's cascode is 45.2 mV into triode at code 7 (section 5).
+       master's cascode is 45.2 mV into triode at code 7 (section 6).
    * - S3
      - Decoupling for 0.3 % kickback makes the bias settle far slower than
        the plan's 1 to 2 us.
@@ -358,7 +358,90 @@ measured figures. Its findings are listed in the following table.
        the row at every corner (design_notes.rst, section 5.5). The
        nMOS-tracking source is open in signoff/pending (falling_slope).
 
-5. Crossings
+5. Review of the Corner Landing
+-------------------------------
+
+The landing that closed the corners on the schematic was read again for
+what the layout and the model will add to it. Its findings are listed in
+the following table; N21 to N24 belong to the falling half and the layout
+and stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, result
+   * - N19
+     - One sign-off run of about 520 core-minutes, most of it waiting for
+       VBN and VBP to recover from the first edges, leaves no room for the
+       layout and the model.
+     - high
+     - Amplifiers on the masters for codes 0 to 7 (design_notes.rst,
+       section 2.13); the supply feed-forward driven from fixed bias copies,
+       so the code-31 dip of VBN falls from 18 to 4 mV; five-cycle windows;
+       warm-ups of 15, 35 and 11 cycles at codes 3, 31 and 0 from the
+       recovery at the slowest corner; sweep points in sequence.
+     - .ci/run prints the wall and CPU time of the sign-off run:
+       @CPU@.
+   * - N20
+     - Power leaves no room for the wiring of the drawn array, and the
+       feed-forward's current moves with the code.
+     - high
+     - Feed-forward stages biased from fixed copies near weak inversion
+       (about 10 uA in place of 31 to 57 uA); cascode replicas off for
+       codes 8 to 31, which also unloads the trigger nodes; an extraction
+       term for power in error_budget.rst, section 5.
+     - full_code: @POWER@.
+   * - N21
+     - The falling half sets both ends of the range.
+     - high
+     - Open for the falling half's redesign.
+     - lowest_code, fast: @LOWEST@; signoff/pending
+       (delay_line:spec:delay_lowest_code, falling_half).
+   * - N22
+     - The two segments differ in gain, and nothing shows n + 1 unit
+       currents.
+     - medium
+     - Open; the DC bench of each side's leg current over all 32 codes is
+       not built.
+     - signoff/pending (unit_currents).
+   * - N23
+     - The driven nodes float beyond the rails.
+     - medium
+     - Open; the excursion is not printed yet.
+     - signoff/pending (driven_node_excursion).
+   * - N24
+     - Trigger nodes side by side in the drawn array couple to each other.
+     - medium
+     - Open until the array is drawn.
+     - signoff/pending (layout, trigger_shielding).
+   * - N25
+     - The first pulse after the clock starts dies at TAP6 to TAP8, and no
+       figure shows it.
+     - high
+     - Every line bench counts edges from the first clock edge; function
+       at code 3, 100 MHz has its own row (function_code3) on the supply
+       sweep at every corner.
+     - tests line_post-2.1 to 2.12 (a pulse lost early counts and leaves
+       the delays, one lost late withholds them); function_code3:
+       @FUNC3@, pending for the falling half
+       (delay_line:spec:function_code3).
+   * - N26
+     - The feed-forward held the supply-noise figure at tt alone (5.86 %
+       at slow).
+     - medium
+     - The feed-forward's gain no longer follows the cascode lines; its
+       sizes come from an AC sweep of the legs' current against VDD at
+       7 MHz at tt, slow and fast (design_notes.rst, section 5.6).
+     - supply_noise once at slow and fast (signoff sim, before the last
+       trim of the helper feeds): 1.214 % (rising; falling 1.071 %) and
+       1.111 % (rising; falling 0.909 %); @NOISE@ at tt.
+
+6. Crossings
 ------------
 
 The shortest bench of each block was run once, outside sign-off, at the
@@ -448,9 +531,10 @@ and are not the row's figure. At ff and 105 C the sink master's cascode
 runs into triode at code 7 in every case; the design before the last DAC
 change read -64.8 mV there (dac_headroom, fast). That miss and the
 reference's headroom at fast_wcs with slope code 0 stand in
-signoff/pending (crossings).
+signoff/pending (crossings). These crossings ran before the masters'
+amplifiers and were not repeated on the final DAC.
 
-6. Runs
+7. Runs
 -------
 
 The runs behind the results above are listed in the following table. All

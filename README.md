@@ -6,7 +6,7 @@ The project is signed off by `signoff` (see `signoff help`), a tool that it need
 
 ## 1. Block Diagram
 
-The clock is squared by an inverter-chain receiver and passes through a dummy stage and eight delay cells. The dummy stage's output and every cell output are buffered by identical edge restorers onto TAP0 to TAP8, so each stage delay is a tap-to-tap interval and TAP0 to TAP1 spans stage 1 alone. Each side of each stage draws its current through one of two leg segments behind one rail-end switch: a long, cascoded segment for codes 0 to 7 and a short one for codes 8 to 31, selected statically by SELHI. The reference's current falls slightly as VDD rises, to offset the cell's own supply slope, and the DAC feeds the supply forward onto VBN and VBP through two MIM capacitors, so that this slope still reaches the legs above the bias lines' corner (a 7 MHz ripple on VDD).
+The clock is squared by an inverter-chain receiver and passes through a dummy stage and eight delay cells. The dummy stage's output and every cell output are buffered by identical edge restorers onto TAP0 to TAP8, so each stage delay is a tap-to-tap interval and TAP0 to TAP1 spans stage 1 alone. Each side of each stage draws its current through one of two leg segments behind one rail-end switch: a long, cascoded segment for codes 0 to 7 and a short one for codes 8 to 31, selected statically by SELHI. For codes 0 to 7 an amplifier on each master drives its bias line, so that the lines take up the load of the running legs within about 15 cycles at 100 MHz instead of 45. The reference's current falls slightly as VDD rises, to offset the cell's own supply slope, and the DAC feeds the supply forward onto VBN and VBP through two MIM capacitors from stages on fixed bias currents, so that this slope still reaches the legs above the bias lines' corner (a 7 MHz ripple on VDD).
 
 ```
     TRIM[1:0]            CODE[4:0]
@@ -79,7 +79,7 @@ make slope_codes       # code-3 drift for every slope code at every corner, once
 make temperature_long  # five-point temperature sweep at tt, slow and fast, once
 ```
 
-CI runs `bash .ci/run`, which installs what it uses, calls `make test`, prints signoff/pending and its run time.
+CI runs `bash .ci/run`, which installs what it uses, calls `make test`, prints signoff/pending, the wall and CPU time of each sign-off run, and its own run time.
 
 ## 5. Files
 
