@@ -26,8 +26,11 @@ are still open, with the attempts made on each.
     When the clock starts, every stage's legs switch once a cycle and take
     channel charge from VBN. At code 0 the first cut's lines moved about
     3 mV (1.2 % of the unit current) and recovered with a time constant near
-    300 ns. lowest_code counts edges from the stopped clock onward but takes
-    its delays over the last ten of 60 cycles.
+    300 ns. lowest_code counted edges from the stopped clock onward and took
+    its delays over the last ten of 60 cycles; every line bench now counts
+    from its first clock edge (section 4.12), and lowest_code takes its
+    delays over five cycles after the masters' amplifiers have settled the
+    lines (section 4.13).
 
 1.3 Reference start-up too slow at the slow corner
     Both start-up paths were first followers that stack an nMOS and a pMOS
@@ -281,8 +284,9 @@ are still open, with the attempts made on each.
     pMOS pair and its tail 0.62 V. Tails made of DAC unit copies, whose
     overdrive is the unit's, ran 54 mV into triode (dac_headroom). Each
     tail now mirrors half-width unit copies through a wide diode in weak
-    inversion, and the pairs are wide; dac_headroom reads 4.6 mV at -20 C
-    and 2.1 mV at 105 C (slow) with the amplifiers' devices counted.
+    inversion, and the pairs are wide; dac_headroom reads 5.0 mV at -20 C
+    and 2.5 mV at 105 C (slow, sign-off run) with the amplifiers' devices
+    counted, against 8.2 and 2.8 mV on the corner landing.
 
 2.19 Phase margin of the helper
     A helper of five master fingers in series has its gates on the summing
@@ -487,7 +491,8 @@ are still open, with the attempts made on each.
     slope-code and crossing runs of this design sharing the cores for its
     first 40 minutes. The masters' amplifiers, the shorter warm-ups and
     windows of section 4.13 and the sweep points in sequence took the run
-    to @CPU@ (section 5.7).
+    to 35.2 minutes of wall time and 226.3 core-minutes of CPU time (user
+    plus system of all its children) on 8 cores (section 5.7).
 
 4.9 First cycles after the operating point
     Every line bench now starts from the DC operating point with the clock
@@ -582,6 +587,12 @@ are still open, with the attempts made on each.
     switched onto the trigger node is ruled out, so the row stays open with
     its best figure.
 
+    The masters' amplifiers of section 2.13 moved the row back: their
+    helpers take a little less than their share at code 0, so the masters
+    carry 1 to 3 % more than n + 1 units there, and lowest_code at fast
+    reads 3970.4 ps at -20 C and 3459.6 ps at 105 C (sign-off run). This is
+    no attempt at the row; the falling half's redesign takes it up.
+
 5.2 Supply sensitivity at code 3
     The row asks for 4 % or less on each edge at every corner. Attempts,
     all at code 3:
@@ -601,6 +612,8 @@ are still open, with the attempts made on each.
 
     Both edges had one sign at every corner, so the slope of IREF cancels
     most of it; the row is met.
+    With the masters' amplifiers and the new feed-forward the sign-off run
+    reads 0.955 % (tt), 1.337 % (slow) and 0.690 % (fast).
 
 5.3 Power at 250 MHz, code 31
     The first cut drew 0.877 mW at tt. The two-segment legs with the first
@@ -638,7 +651,10 @@ are still open, with the attempts made on each.
     With mismatch off the same bench gives 1.16 % rising and 1.79 % falling,
     three quarters of it from the bias kick (section 2.12); the random part
     adds to that systematic part, and the falling edge, whose pMOS leg has
-    half the gate area of the sink leg, is the worse one.
+    half the gate area of the sink leg, is the worse one. With the masters'
+    amplifiers the ten seeds give 1.747 to 2.511 % (sign-off run), and the
+    spread with mismatch off is 1.17 % rising and 1.85 % falling at tt
+    (line_code3, once): the decoupling is unchanged, so the kick is too.
 
 5.5 Temperature drift at code 3
     The row was met on the first cut (3.49, 3.14 and 3.65 % at tt, slow and
@@ -659,7 +675,9 @@ are still open, with the attempts made on each.
     3.221 % at slow (rising, at 105 C) and 3.376 % at fast (falling, at
     105 C); with the supply feed-forward and three temperatures 2.080,
     3.231 and 3.389 % (sign-off run), met; the stretch row (2 %) is
-    missed.
+    missed. With the masters' amplifiers the sign-off run reads 1.838 %
+    (tt), 3.063 % (slow, rising) and 3.196 % (fast, falling); the stretch
+    row is met at tt alone.
 
     The slope code was then checked at every corner (make slope_codes:
     temperature_sweep at -20, 27 and 105 C for each code at tt, slow and
@@ -750,8 +768,9 @@ are still open, with the attempts made on each.
     -48 %/V (sink, source) at tt against -43 and -48 %/V at 1 kHz, -91 and
     -113 against -68 and -78 at slow, -16 and -26 against -33 and -38 at
     fast. Without any feed-forward the amplifiers leave 3.18 % at tt
-    (one-off supply_noise deck). supply_noise reads @NOISE_TT@ at tt
-    (sign-off run), and 1.214 % (rising; falling 1.071 %) at slow and
+    (one-off supply_noise deck). supply_noise reads 1.055 % (falling;
+    rising 0.938 %) at tt (sign-off run), and 1.214 % (rising; falling
+    1.071 %) at slow and
     1.111 % (rising; falling 0.909 %) at fast (signoff sim, once, before the
     last trim of the helpers' feeds).
 
@@ -774,4 +793,9 @@ are still open, with the attempts made on each.
       every line run, and a code-3 cycle takes about 19 % more CPU time
       than on the corner landing's netlist (one-off decks of 8 cycles).
 
-    The sign-off run of .ci/run took @CPU@.
+    The sign-off run of .ci/run took 35.2 minutes of wall time and 226.3
+    core-minutes of CPU time (user plus system of all its children) on 8
+    cores, within the 240 core-minutes aimed at, against about 520
+    core-minutes on the corner landing. Its last runs, the mismatch seeds
+    and supply_noise, ran with cores idle, so the wall time is longer than
+    the CPU time over eight cores.

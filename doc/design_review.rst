@@ -45,11 +45,11 @@ following table.
      - high
      - Two segments per side: a long cascoded one for codes 0 to 7, a short
        one for codes 8 to 31.
-     - full_code, slow: 351.1 ps (-20 C) and 362.0 ps (105 C) against
+     - full_code, slow: 352.1 ps (-20 C) and 365.2 ps (105 C) against
        400 ps, met. The least leg Vds - Vdsat at the driven node's
        switching point is -18.7 mV (-20 C) and -42.9 mV (105 C): the short
        segment leaves saturation only once regeneration has taken the
-       trigger node. mismatch, tt: 1.245 to 2.395 % over the ten seeds,
+       trigger node. mismatch, tt: 1.747 to 2.511 % over the ten seeds,
        met.
    * - R3
      - Drain-induced barrier lowering of minimum-length trip devices moves
@@ -122,8 +122,9 @@ following table.
      - medium
      - Every armed trigger node is held by a conducting leg or precharge
        device in both clock states.
-     - lowest_code stops the clock 1 us high and 1 us low before its
-       counted window: 0 at tt, slow and fast (-20 and 105 C).
+     - lowest_code stops the clock 1 us high and 1 us low and counts every
+       edge from its first clock edge: 0 at tt, slow and fast (-20 and
+       105 C).
 
 2. Second Review
 ----------------
@@ -145,9 +146,9 @@ table.
        its current, which adds delay beyond the ramp of the budget.
      - high
      - Short segment for codes 8 to 31 (N1).
-     - full_code, slow: trigger-node excursion 36.9 mV (-20 C) and 29.3 mV
-       (105 C) against 352 mV at tt with the first cut; stage delay 351.1
-       and 362.0 ps, met.
+     - full_code, slow: trigger-node excursion 44.2 mV (-20 C) and 38.7 mV
+       (105 C) against 352 mV at tt with the first cut; stage delay 352.1
+       and 365.2 ps, met.
    * - S2
      - The cascoded DAC has little headroom under the master source at code
        31 at the slow process and 1.08 V.
@@ -155,8 +156,9 @@ table.
      - DAC units at a quarter of a leg unit above code 7, VCN from a diode
        over rppd, NCASCODE fed from PG by three units; the own row
        dac_headroom prints the least margin.
-     - dac_headroom, slow, from current_reference: 8.2 mV (-20 C) and
-       2.8 mV (105 C), met with little to spare. At ff, 105 C the sink
+     - dac_headroom, slow, from current_reference: 5.0 mV (-20 C) and
+       2.5 mV (105 C) with the masters' amplifiers counted, met with little
+       to spare. At ff, 105 C the sink
        master's cascode is 45.2 mV into triode at code 7 (section 6).
    * - S3
      - Decoupling for 0.3 % kickback makes the bias settle far slower than
@@ -201,8 +203,8 @@ probes. Its findings are listed in the following table.
      - high
      - Two segments per side behind one rail-end switch, the short one
        (8/0.3 um n, 12/0.2 um p) for codes 8 to 31.
-     - full_code, slow: 351.1 ps (-20 C), 362.0 ps (105 C), met; trigger
-       excursion 36.9 and 29.3 mV.
+     - full_code, slow: 352.1 ps (-20 C), 365.2 ps (105 C), met; trigger
+       excursion 44.2 and 38.7 mV.
    * - N2
      - A weakly inverted leg's DIBL makes code 0 short and moves code 3 by
        6.5 to 10 % over the supply.
@@ -211,13 +213,13 @@ probes. Its findings are listed in the following table.
        bias from a replica.
      - DC probe, code 3, tt: leg current moves 2.1 % (sink) and 1.9 %
        (source) over 1.08 to 1.32 V. supply_sweep, with the reference's
-       supply slope of N15: 1.394 % (tt), 1.178 % (slow), 1.015 % (fast), met.
+       supply slope of N15: 0.955 % (tt), 1.337 % (slow), 0.690 % (fast), met.
    * - N3
      - Range: code 0 at fast is less than ten times code 31 at slow.
      - high
      - Short segment and faster cell at code 31; slope code 1, chosen for
        the code-3 drift (N18).
-     - lowest_code at fast: 4087.1 ps (-20 C), 3552.1 ps (105 C), missed at 105 C. Open in signoff/pending
+     - lowest_code at fast: 3970.4 ps (-20 C), 3459.6 ps (105 C), missed (4087.1 and 3552.1 ps before the masters' amplifiers). Open in signoff/pending
        (delay_lowest_code).
    * - N4
      - The temperature sweep never changed temperature.
@@ -245,7 +247,7 @@ probes. Its findings are listed in the following table.
        feed-through is left in, because it offsets the slope.
      - cell_probe, code 3: falling edge -4.78 % (tt), -7.44 % (slow),
        -3.74 % (fast); rising -2.8 to -3.8 %. supply_sweep, with the
-       reference's supply slope (N15): 1.394 % (tt), 1.178 % (slow), 1.015 % (fast), met.
+       reference's supply slope (N15): 0.955 % (tt), 1.337 % (slow), 0.690 % (fast), met.
    * - N7
      - Ratioed reset depends on the nMOS/pMOS ratio.
      - medium
@@ -266,7 +268,7 @@ probes. Its findings are listed in the following table.
      - medium
      - dac_headroom and review_kickback run from current_reference; masters
        switch geometry with the legs at 7/8, from one size table.
-     - dac_headroom, slow: 8.2 and 2.8 mV, met.
+     - dac_headroom, slow: 5.0 and 2.5 mV, met.
    * - N10
      - The Tcl runner counts a broken test file as passed.
      - medium
@@ -288,7 +290,7 @@ probes. Its findings are listed in the following table.
      - low
      - Split and margins at the driven node's switching point.
      - full_code and lowest_code print them; power at every corner:
-       0.974 mW at tt, 0.760 and 0.775 mW at slow (-20 and 105 C), 1.207 mW
+       0.802 mW at tt, 0.651 and 0.661 mW at slow (-20 and 105 C), 0.991 mW
        at fast.
 
 4. Review of the Changed Plan
@@ -311,31 +313,30 @@ measured figures. Its findings are listed in the following table.
      - With TAP0 on D0, TAP0 to TAP1 spans two cells.
      - high
      - TAP0 is buffered from the dummy's output Q0.
-     - full_code, slow: 351.1 ps, a single stage.
+     - full_code, slow: 352.1 ps, a single stage.
    * - N14
      - The full-code budget does not follow from the code-0 budget.
      - high
      - K set by the full-code row; code 0 at fast follows and is the row
        left pending.
-     - full_code, slow, met; lowest_code, fast: 4087.1 ps (-20 C), 3552.1 ps (105 C), missed at 105 C, pending.
+     - full_code, slow, met; lowest_code, fast: 3970.4 ps (-20 C), 3459.6 ps (105 C), missed (4087.1 and 3552.1 ps before the masters' amplifiers), pending.
    * - N15
      - The supply budget does not close on the probe.
      - high
      - MPV over RV takes (VDD - Vsg)/RV/2 from the reference's summing
        node, so IREF falls as VDD rises.
      - reference_slopes, slope code 1: IREF -5.89 % (tt), -5.68 % (slow),
-       -6.25 % (fast) from 1.08 to 1.32 V. supply_sweep: 1.394 % (tt), 1.178 % (slow), 1.015 % (fast), met.
+       -6.25 % (fast) from 1.08 to 1.32 V. supply_sweep: 0.955 % (tt), 1.337 % (slow), 0.690 % (fast), met.
        At 7 MHz the slope did not reach the legs through the decoupled bias
        lines, and supply_noise read 2.861 %; the DAC now feeds the supply
-       forward onto VBN and VBP through MIM capacitors: supply_noise 1.23 %
+       forward onto VBN and VBP through MIM capacitors: supply_noise 1.055 %
        at tt, met (design_notes.rst, section 5.6).
    * - N16
      - Power of the bias tree and the tenth cell.
      - medium
      - Short masters at a quarter of the leg current above code 7.
-     - full_code: 0.974 mW at tt, met; 0.760 and 0.775 mW at slow (-20 and
-       105 C), 1.207 mW at fast. The supply feed-forward's stages add 57 uA
-       at code 31 (design_notes.rst, section 5.3).
+     - full_code: 0.802 mW at tt, met; 0.651 and 0.661 mW at slow (-20 and
+       105 C), 0.991 mW at fast (design_notes.rst, section 5.3).
    * - N17
      - A gate-selected segment lets gate charge set its current and leaks
        when deselected.
@@ -352,7 +353,7 @@ measured figures. Its findings are listed in the following table.
      - Slope code 1 balances the two edges: the rising edge, which the
        reference follows, takes a positive slope, the falling one a smaller
        negative one. No nMOS-tracking source is built.
-     - temperature_sweep: 2.080 % (tt), 3.231 % (slow), 3.389 % (fast), met.
+     - temperature_sweep: 1.838 % (tt), 3.063 % (slow), 3.196 % (fast), met.
        make slope_codes (once): codes 0, 2 and 3 miss 4 % at slow or fast
        (worst 4.889, 4.442 and 5.622 %); code 1 is the only code that meets
        the row at every corner (design_notes.rst, section 5.5). The
@@ -385,8 +386,10 @@ and stand in signoff/pending until then.
        so the code-31 dip of VBN falls from 18 to 4 mV; five-cycle windows;
        warm-ups of 15, 35 and 11 cycles at codes 3, 31 and 0 from the
        recovery at the slowest corner; sweep points in sequence.
-     - .ci/run prints the wall and CPU time of the sign-off run:
-       @CPU@.
+     - .ci/run prints the wall and CPU time of the sign-off run: 35.2
+       minutes of wall time and 226.3 core-minutes of CPU time (user plus
+       system of all its children) on 8 cores, within the 240 aimed at,
+       against about 520 core-minutes on the corner landing.
    * - N20
      - Power leaves no room for the wiring of the drawn array, and the
        feed-forward's current moves with the code.
@@ -395,12 +398,13 @@ and stand in signoff/pending until then.
        (about 10 uA in place of 31 to 57 uA); cascode replicas off for
        codes 8 to 31, which also unloads the trigger nodes; an extraction
        term for power in error_budget.rst, section 5.
-     - full_code: @POWER@.
+     - full_code: 0.802 mW at tt (0.974 mW before), 0.651 and 0.661 mW at
+       slow (-20 and 105 C), 0.991 mW at fast.
    * - N21
      - The falling half sets both ends of the range.
      - high
      - Open for the falling half's redesign.
-     - lowest_code, fast: @LOWEST@; signoff/pending
+     - lowest_code, fast: 3459.6 ps at 105 C and 3970.4 ps at -20 C, missed; signoff/pending
        (delay_line:spec:delay_lowest_code, falling_half).
    * - N22
      - The two segments differ in gain, and nothing shows n + 1 unit
@@ -428,7 +432,7 @@ and stand in signoff/pending until then.
        sweep at every corner.
      - tests line_post-2.1 to 2.12 (a pulse lost early counts and leaves
        the delays, one lost late withholds them); function_code3:
-       @FUNC3@, pending for the falling half
+       12, 11 and 13 edge errors at tt, slow and fast, pending for the falling half
        (delay_line:spec:function_code3).
    * - N26
      - The feed-forward held the supply-noise figure at tt alone (5.86 %
@@ -439,7 +443,7 @@ and stand in signoff/pending until then.
        7 MHz at tt, slow and fast (design_notes.rst, section 5.6).
      - supply_noise once at slow and fast (signoff sim, before the last
        trim of the helper feeds): 1.214 % (rising; falling 1.071 %) and
-       1.111 % (rising; falling 0.909 %); @NOISE@ at tt.
+       1.111 % (rising; falling 0.909 %); 1.055 % (falling; rising 0.938 %) at tt.
 
 6. Crossings
 ------------
@@ -580,17 +584,22 @@ are schematic netlists.
      - sf, fs (review/crossings.toml)
      - once, before the supply feed-forward
    * - reference_startup, reference_headroom, reference_loop, dac_headroom
-     - the five crossings of section 5
+     - the five crossings of section 6
      - once, before the supply feed-forward
+   * - one-off decks of line_code3, full_code and lowest_code with the bias
+       lines written out; AC decks of the lines' impedance and of the legs'
+       current against VDD; DC operating points of the masters' currents
+     - tt, slow and fast, -20 and 105 C where named
+     - during the design of the masters' amplifiers, on the netlists named
+       in design_notes.rst, sections 2.13 to 2.21
+   * - supply_noise
+     - slow, fast
+     - once (signoff sim), final netlist before the last trim of the
+       helpers' feeds
 
-The supply feed-forward adds two stages and two MIM capacitors to the DAC
-and moves no DC operating point, so the runs marked "before the supply
-feed-forward" were not repeated on the final netlist; review_kickback and
-mismatch with mismatch off, which read the bias lines' transient, are the
-ones it could move. Not run on the final netlist at all: mismatch with
-mismatch off at 80 and 125 MHz, code_boundary with slope code 1,
-review_trigger_step and review_trip_threshold with the two-segment legs,
-cell_probe at tt, slow and fast, and the line benches at the five
-crossings. The five-point temperature sweep (make temperature_long) was
-run once on the final netlist and gives the sign-off run's 2.080, 3.231
-and 3.389 %.
+The masters' amplifiers, the new feed-forward and the cascode replicas'
+switching change the DAC and the bias lines' transient, so every run above
+that is not a sign-off run predates them except the ones named as on the
+final netlist; review_kickback, code_boundary, cell_probe, step_control,
+the crossings, make slope_codes and make temperature_long were not run
+again on the final netlist.

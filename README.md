@@ -49,22 +49,25 @@ The figures below come from the sign-off run of `.ci/run` (`signoff run signoff/
 | Edges at 250 MHz, code 31, tt     | 0              | 0                                                          | full_code, tt                   |
 | Edges at 250 MHz, code 31         | 0              | 0 at tt, slow (-20 and 105 C) and fast                     | full_code, every corner         |
 | Edges at 25 MHz, code 0           | 0              | 0 at tt, slow and fast (-20 and 105 C)                     | lowest_code, every corner       |
-| Stage delay, code 31              | 400 ps or less | 351.1 ps (-20 C), 362.0 ps (105 C), met                    | full_code, slow                 |
-| Stage delay, code 31 (stretch)    | 250 ps or less | 351.1 and 362.0 ps, missed (gates nothing)                 | full_code, slow                 |
-| Stage delay, code 0               | 4 ns or more   | 4087.1 ps (-20 C), 3552.1 ps (105 C), missed at 105 C      | lowest_code, fast               |
-| Supply sensitivity, code 3        | 4 % or less    | 1.394 % (tt), 1.178 % (slow), 1.015 % (fast), met          | supply_sweep, every corner      |
-| Temperature drift, code 3         | 4 % or less    | 2.080 % (tt), 3.231 % (slow), 3.389 % (fast), met          | temperature_sweep, every corner |
-| Temperature drift (stretch)       | 2 % or less    | 2.080, 3.231 and 3.389 %, missed (gates nothing)           | temperature_sweep, every corner |
-| Stage sigma, code 3               | 3 % or less    | 1.245 to 2.395 % over the ten seeds, met                   | mismatch, tt, ten seeds         |
-| Supply noise, 7 MHz on VDD        | 2 % p-p        | 1.23 %, met (rising 0.947 %)                               | supply_noise, tt                |
-| Power, 250 MHz, code 31           | 1.0 mW or less | 0.974 mW, met                                              | full_code, tt                   |
+| Edges at 100 MHz, code 3 (own row) | 0             | 12, 11 and 13 at tt, slow and fast, missed (first pulse)   | supply_sweep, every corner      |
+| Stage delay, code 31              | 400 ps or less | 352.1 ps (-20 C), 365.2 ps (105 C), met                    | full_code, slow                 |
+| Stage delay, code 31 (stretch)    | 250 ps or less | 352.1 and 365.2 ps, missed (gates nothing)                 | full_code, slow                 |
+| Stage delay, code 0               | 4 ns or more   | 3970.4 ps (-20 C), 3459.6 ps (105 C), missed               | lowest_code, fast               |
+| Supply sensitivity, code 3        | 4 % or less    | 0.955 % (tt), 1.337 % (slow), 0.690 % (fast), met          | supply_sweep, every corner      |
+| Temperature drift, code 3         | 4 % or less    | 1.838 % (tt), 3.063 % (slow), 3.196 % (fast), met          | temperature_sweep, every corner |
+| Temperature drift (stretch)       | 2 % or less    | 1.838 % met at tt; 3.063 and 3.196 % missed (gates nothing) | temperature_sweep, every corner |
+| Stage sigma, code 3               | 3 % or less    | 1.747 to 2.511 % over the ten seeds, met                   | mismatch, tt, ten seeds         |
+| Supply noise, 7 MHz on VDD        | 2 % p-p        | 1.055 %, met (rising 0.938 %)                              | supply_noise, tt                |
+| Power, 250 MHz, code 31           | 1.0 mW or less | 0.802 mW, met                                              | full_code, tt                   |
 | Reference headroom                | 0 mV or more   | 2.07 mV, met                                               | reference_headroom, slow        |
 | Reference start-up                | 1              | 1 at tt, slow and fast, met                                | reference_startup, every corner |
 | Reference phase margin            | 45 deg or more | 67.2, 69.1 and 69.8 deg at tt, slow and fast, met          | reference_loop, every corner    |
 | Model against transistors         | 5 % or less    | model not built                                            | model                           |
-| DAC headroom (own row)            | 0 mV or more   | 8.2 mV (-20 C), 2.8 mV (105 C), met                        | dac_headroom, slow              |
+| DAC headroom (own row)            | 0 mV or more   | 5.0 mV (-20 C), 2.5 mV (105 C), met                        | dac_headroom, slow              |
 
-Power is judged at tt alone and printed at every corner: 0.974 mW at tt, 0.760 and 0.775 mW at slow (-20 and 105 C) and 1.207 mW at fast at 250 MHz on code 31 (full_code). At tt on code 3 the line runs at 1693.7 ps on the rising edge and 1579.4 ps on the falling edge a stage (supply_sweep, tt, 1.20 V).
+Power is judged at tt alone and printed at every corner: 0.802 mW at tt, 0.651 and 0.661 mW at slow (-20 and 105 C) and 0.991 mW at fast at 250 MHz on code 31 (full_code); 0.92 mW is kept as the aim on the schematic, so that the drawn array's wiring leaves the row met. Supply noise, judged at tt, reads 1.214 % at slow and 1.111 % at fast (supply_noise, once, signoff sim). The row at code 3, 100 MHz counts every edge from the first clock edge: the first high pulse after the clock starts dies at TAP6 to TAP8, and no edge is lost once the bias has settled.
+
+The sign-off run took 35.2 minutes of wall time and 226.3 core-minutes of CPU time on 8 cores (user plus system of all its children), within the 240 core-minutes aimed at, against about 520 core-minutes on the corner landing.
 
 ## 4. Use
 
