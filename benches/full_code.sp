@@ -10,9 +10,9 @@ full_code -- whole line at code 31, 250 MHz
 * The line starts from its operating point with the clock low, and the clock
 * runs warm-up cycles until the bias has taken up the load of the running
 * legs. The short masters run at a quarter of the leg current, without the
-* masters' amplifiers of codes 0 to 7, and VBN and VBP come within 0.06 % of
-* their settled levels in 35 cycles at every corner, so the five-cycle
-* window follows them.
+* masters' amplifiers of codes 0 to 7; after 35 cycles VBN and VBP move less
+* than 0.07 % over the five-cycle window at every corner (VBP at fast is the
+* slowest).
 .param period=4n settle=20n cycles=40
 
 * supply and clock
