@@ -491,8 +491,8 @@ are still open, with the attempts made on each.
     slope-code and crossing runs of this design sharing the cores for its
     first 40 minutes. The masters' amplifiers, the shorter warm-ups and
     windows of section 4.13 and the sweep points in sequence took the run
-    to 35.2 minutes of wall time and 226.3 core-minutes of CPU time (user
-    plus system of all its children) on 8 cores (section 5.7).
+    to 226.3 and 255.9 core-minutes of CPU time (user plus system of all its
+    children) in two runs of the same netlist on 8 cores (section 5.7).
 
 4.9 First cycles after the operating point
     Every line bench now starts from the DC operating point with the clock
@@ -795,7 +795,11 @@ are still open, with the attempts made on each.
 
     The sign-off run of .ci/run took 35.2 minutes of wall time and 226.3
     core-minutes of CPU time (user plus system of all its children) on 8
-    cores, within the 240 core-minutes aimed at, against about 520
-    core-minutes on the corner landing. Its last runs, the mismatch seeds
-    and supply_noise, ran with cores idle, so the wall time is longer than
-    the CPU time over eight cores.
+    cores, against about 520 core-minutes on the corner landing. A second
+    clean-clone run of the same netlist gave every figure to the last digit
+    again but took 43.8 minutes and 255.9 core-minutes, and a third, before
+    rshunt = 1e11, 223.3 core-minutes. The CPU time of identical runs moves
+    by about 13 % on this machine, so the 240 core-minutes aimed at are not
+    held with margin, and ci_time stays in signoff/pending under 300. Its
+    last runs, the mismatch seeds and supply_noise, ran with cores idle, so
+    the wall time is longer than the CPU time over eight cores.

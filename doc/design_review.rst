@@ -386,10 +386,11 @@ and stand in signoff/pending until then.
        so the code-31 dip of VBN falls from 18 to 4 mV; five-cycle windows;
        warm-ups of 15, 35 and 11 cycles at codes 3, 31 and 0 from the
        recovery at the slowest corner; sweep points in sequence.
-     - .ci/run prints the wall and CPU time of the sign-off run: 35.2
-       minutes of wall time and 226.3 core-minutes of CPU time (user plus
-       system of all its children) on 8 cores, within the 240 aimed at,
-       against about 520 core-minutes on the corner landing.
+     - .ci/run prints the wall and CPU time of the sign-off run: 226.3 and
+       255.9 core-minutes of CPU time (user plus system of all its
+       children) in two runs of the same netlist on 8 cores, 35.2 and
+       43.8 minutes of wall time, against about 520 core-minutes on the
+       corner landing; ci_time stays in signoff/pending.
    * - N20
      - Power leaves no room for the wiring of the drawn array, and the
        feed-forward's current moves with the code.

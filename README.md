@@ -67,7 +67,7 @@ The figures below come from the sign-off run of `.ci/run` (`signoff run signoff/
 
 Power is judged at tt alone and printed at every corner: 0.802 mW at tt, 0.651 and 0.661 mW at slow (-20 and 105 C) and 0.991 mW at fast at 250 MHz on code 31 (full_code); 0.92 mW is kept as the aim on the schematic, so that the drawn array's wiring leaves the row met. Supply noise, judged at tt, reads 1.214 % at slow and 1.111 % at fast (supply_noise, once, signoff sim). The row at code 3, 100 MHz counts every edge from the first clock edge: the first high pulse after the clock starts dies at TAP6 to TAP8, and no edge is lost once the bias has settled.
 
-The sign-off run took 35.2 minutes of wall time and 226.3 core-minutes of CPU time on 8 cores (user plus system of all its children), within the 240 core-minutes aimed at, against about 520 core-minutes on the corner landing.
+The sign-off run took 35.2 minutes of wall time and 226.3 core-minutes of CPU time on 8 cores (user plus system of all its children), and 43.8 minutes and 255.9 core-minutes in a second run of the same commit's netlist that gave the same figures, against about 520 core-minutes on the corner landing. The CPU time of identical runs moves by about 13 % on this machine, so the 240 core-minutes aimed at are met in one run and not in the other, and ci_time stays in signoff/pending.
 
 ## 4. Use
 
