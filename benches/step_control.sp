@@ -59,7 +59,7 @@ foreach index 1 2
   let last_edge = first_edge + 5
   let next_edge = first_edge + 1
   let before_last_edge = last_edge - 1
-  meas tran supply avg v(VDD) from=100n to=200n
+  meas tran supply avg v(VDD) from=1n to=15n
   let half = supply / 2
   meas tran start when v(CLK)=$&half rise=$&first_edge
   meas tran next when v(CLK)=$&half rise=$&next_edge

@@ -91,18 +91,19 @@ size master_source_switch_short  p  1    0.13  1  "a quarter of a source_switch,
 # Master amplifiers, codes 0 to 7
 # ----------------------------------------------------------------------------
 
-# Each amplifier's tail mirrors quarter-width copies of the opposite DAC's
-# units, so its gm follows the code as the masters' does, through a wide
-# diode whose low overdrive leaves the tail its headroom at slow, code 7. A helper is five master fingers in series, a
-# tenth of its long master, and is fed a tenth of the code current, so the
-# master itself still carries n + 1 units. Each mirror device is an eighth
-# of the long master at an eighth of its current, so its diode sits at the
-# line's own level and the amplifier's pair sees equal drains.
+# Each amplifier's tail mirrors, through a wide diode, half-unit copies of
+# the DAC units at its master's rail, so its gm follows the code as the
+# masters' does; the diode's low overdrive leaves the tail its headroom at
+# slow, code 7. A helper is three master fingers in series, a sixth of its
+# long master, and is fed a sixth of the code current, so the master itself
+# still carries n + 1 units. Each mirror device is a quarter of the long
+# master at a quarter of its current, so its diode sits at the line's own
+# level and the amplifier's pair sees equal drains.
 size sink_helper          n  4    1.5   1  "a sink_long finger"
 size sink_helper_cascode  n  0.7  0.3   1  "a sixth of the master's cascode, so the helper sees the master's Vds"
 size sink_helper_select   n  1    0.13  1  "on for codes 0 to 7"
 size sink_helper_feed     p  2    6.2   1  "a sixth of a DAC unit, the helper's own current; W/L tracks the unit over temperature"
-size sink_enable          p  4    0.13  1  "static, on for codes 0 to 7"
+size enable_p             p  4    0.13  1  "static, on for codes 0 to 7"
 size sink_amp_copy        n  1    4     1  "half an nMOS DAC unit"
 size sink_amp_tail        p  32   1     8  "weak inversion, about 0.1 V of Vdsat"
 size sink_amp_pair        p  16   1     4  "weak inversion for headroom at slow, code 7, and 0.6 mV offset sigma"
@@ -111,7 +112,7 @@ size source_helper        p  6    0.5   1  "a source_long finger"
 size source_helper_cascode p 1    0.3   1  "a sixth of the master's cascode, so the helper sees the master's Vds"
 size source_helper_select p  2    0.13  1  "on for codes 0 to 7"
 size source_helper_feed   n  1    12.5  1  "a sixth of a DAC unit, the helper's own current; wide, so its ratio holds over the corners"
-size source_enable        n  2    0.13  1  "static, on for codes 0 to 7"
+size enable_n             n  2    0.13  1  "static, on for codes 0 to 7"
 size source_amp_copy      p  2    2     1  "half a pMOS DAC unit"
 size source_amp_tail      n  16   1     4  "weak inversion, about 0.1 V of Vdsat"
 size source_amp_pair      n  8    1     2  "weak inversion for headroom at slow, code 7, and 1.4 mV offset sigma"
@@ -153,9 +154,10 @@ size decoupling_vcp      p  20   4     2  "80 um2, keeps the cascode gate's ripp
 
 # Each stage runs near weak inversion from a fixed bias copy, so its gm does
 # not move with the code. Its gate follows its diode below about 1 MHz and
-# the rail that it senses above, set by the diode's 1/gm and its capacitor. The sizes come from an AC sweep of the legs'
-# current against VDD at 7 MHz with the masters' amplifiers running (code 3,
-# tt, slow and fast), matched to the slope that the reference gives at DC.
+# the rail that it senses above, set by the diode's 1/gm and its capacitor.
+# The sizes come from an AC sweep of the legs' current against VDD at 7 MHz
+# with the masters' amplifiers running (code 3, tt, slow and fast), matched
+# to the slope that the reference gives at DC.
 size feed_n              n  15   2     5  "five feed_n_diode fingers, near 4.4 uA"
 size feed_n_diode        n  3    2     1  "sets feed_n's current"
 size feed_n_bias         p  1    8     1  "a quarter of MPVC's current, 0.6 uA"

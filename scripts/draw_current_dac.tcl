@@ -23,6 +23,11 @@ proc resistor {name size plus minus} {
     lappend ::devices [list $name r $width $length $fingers $plus {} $minus VSS $reason]
 }
 
+# gate line of a DAC branch: the unit's own line or its bit's switched one
+proc unit_gate {tag unit bit} {
+    expr {$tag eq "U" ? $unit : "$bit$tag"}
+}
+
 proc capacitor {name size plus minus} {
     lassign [size_of $size] kind width length fingers reason
     lappend ::devices [list $name c $width $length $fingers $plus {} $minus {} $reason]
@@ -79,7 +84,7 @@ device MNVC  bias_diode_n      NCASCODE   NCASCODE   VSS  VSS
 
 set branches {U 1 0 1 1 2 2 4 3 8 4 16}
 foreach {tag weight} $branches {
-    set gate [expr {$tag eq "U" ? "NG" : "NGS$tag"}]
+    set gate [unit_gate $tag NG NGS]
     device MNU$tag unit_n         NS$tag $gate    VSS     VSS $weight
     if {$tag in {3 4}} {
         device MNC$tag unit_cascode_n VBP NCASCODE_HIGH NS$tag VSS $weight "off for codes 0 to 7, where its parked source would leak into VBP when hot"
@@ -100,7 +105,7 @@ for {set k 0} {$k < 5} {incr k} {
 # ----------------------------------------------------------------------------
 
 foreach {tag weight} $branches {
-    set gate [expr {$tag eq "U" ? "PG" : "PUG$tag"}]
+    set gate [unit_gate $tag PG PUG]
     device MPU$tag unit_p         PS$tag $gate    VDD    VDD $weight
     if {$tag in {3 4}} {
         device MPC$tag unit_cascode_p VBN PCASCODE_HIGH PS$tag VDD $weight "off for codes 0 to 7, where its parked source would leak out of VBN when hot"
@@ -201,47 +206,50 @@ steer NCASCODE_HIGH NCASCODE high VSS
 device Msink_park   steer_n sink_sum   SELHI VBN VSS 1 "parks sink_sum on VBN for codes 8 to 31"
 device Msource_park steer_n source_sum SELHI VBP VSS 1 "parks source_sum on VBP for codes 8 to 31"
 
-# sink side: helper, its feed and the amplifier on VBN
-device Msink_helper_cascode sink_helper_cascode sink_sum VCN sink_helper_drain VSS
-stack  Msink_helper sink_helper 3 sink_helper_drain sink_sum sink_helper_source VSS
-device Msink_helper_select  sink_helper_select  sink_helper_source SELHIB VSS VSS
-device Msink_feed_enable    sink_enable         sink_feed_supply   SELHI  VDD VDD
-foreach {tag weight} $low_bits {
-    set gate [expr {$tag eq "U" ? "PG" : "PUG$tag"}]
-    device Msink_feed$tag sink_helper_feed sink_sum $gate sink_feed_supply VDD $weight
-}
-device Msink_amp_enable     source_enable       sink_amp_return    SELHIB VSS VSS
-foreach {tag weight} $low_bits {
-    set gate [expr {$tag eq "U" ? "NG" : "NGS$tag"}]
-    device Msink_amp_copy$tag sink_amp_copy sink_amp_bias $gate sink_amp_return VSS $weight
-}
-device Msink_amp_bias      sink_amp_tail       sink_amp_bias      sink_amp_bias VDD VDD
-device Msink_amp_tail      sink_amp_tail       sink_amp_tail      sink_amp_bias VDD VDD
-device Msink_amp_plus  sink_amp_pair sink_amp_diode sink_sum       sink_amp_tail VDD
-device Msink_amp_minus sink_amp_pair VBN            VBN            sink_amp_tail VDD
-device Msink_amp_diode  sink_amp_mirror sink_amp_diode sink_amp_diode VSS VSS
-device Msink_amp_mirror sink_amp_mirror VBN            sink_amp_diode VSS VSS
+# One master amplifier with its helper. The helper sits beside the master
+# under a copy of its cascode and is fed from the far rail by copies of the
+# DAC units there; the amplifier's tail mirrors copies of the DAC units at
+# the master's own (near) rail, and its pair drives the line so that the
+# summing node follows it. Every net but the line, the cascode gate and the
+# side's name follows from the near rail.
+proc master_amplifier {side line cascode near} {
+    # far rail, the word for a node tied towards a rail, the select that
+    # turns a switch at a rail on for codes 0 to 7, the unit and bit gate
+    # lines of the DAC at a rail and the enable switch at a rail
+    set rails {
+        VSS {far VDD tied return on SELHIB unit NG bit NGS enable enable_n}
+        VDD {far VSS tied supply on SELHI  unit PG bit PUG enable enable_p}
+    }
+    set here  [dict get $rails $near]
+    set far   [dict get $here far]
+    set there [dict get $rails $far]
+    set sum        ${side}_sum
+    set amp_rail   ${side}_amp_[dict get $here tied]
+    set feed_rail  ${side}_feed_[dict get $there tied]
 
-# source side: helper, its feed and the amplifier on VBP
-device Msource_helper_cascode source_helper_cascode source_sum VCP source_helper_drain VDD
-stack  Msource_helper source_helper 3 source_helper_drain source_sum source_helper_source VDD
-device Msource_helper_select  source_helper_select  source_helper_source SELHI  VDD VDD
-device Msource_feed_enable    source_enable         source_feed_return   SELHIB VSS VSS
-foreach {tag weight} $low_bits {
-    set gate [expr {$tag eq "U" ? "NG" : "NGS$tag"}]
-    device Msource_feed$tag source_helper_feed source_sum $gate source_feed_return VSS $weight
+    device M${side}_helper_cascode ${side}_helper_cascode $sum $cascode ${side}_helper_drain $near
+    stack  M${side}_helper ${side}_helper 3 ${side}_helper_drain $sum ${side}_helper_source $near
+    device M${side}_helper_select ${side}_helper_select ${side}_helper_source [dict get $here on] $near $near
+    device M${side}_feed_enable [dict get $there enable] $feed_rail [dict get $there on] $far $far
+    foreach {tag weight} $::low_bits {
+        set gate [unit_gate $tag [dict get $there unit] [dict get $there bit]]
+        device M${side}_feed$tag ${side}_helper_feed $sum $gate $feed_rail $far $weight
+    }
+    device M${side}_amp_enable [dict get $here enable] $amp_rail [dict get $here on] $near $near
+    foreach {tag weight} $::low_bits {
+        set gate [unit_gate $tag [dict get $here unit] [dict get $here bit]]
+        device M${side}_amp_copy$tag ${side}_amp_copy ${side}_amp_bias $gate $amp_rail $near $weight
+    }
+    device M${side}_amp_bias   ${side}_amp_tail   ${side}_amp_bias  ${side}_amp_bias  $far                $far
+    device M${side}_amp_tail   ${side}_amp_tail   ${side}_amp_tail  ${side}_amp_bias  $far                $far
+    device M${side}_amp_plus   ${side}_amp_pair   ${side}_amp_diode $sum              ${side}_amp_tail    $far
+    device M${side}_amp_minus  ${side}_amp_pair   $line             $line             ${side}_amp_tail    $far
+    device M${side}_amp_diode  ${side}_amp_mirror ${side}_amp_diode ${side}_amp_diode $near               $near
+    device M${side}_amp_mirror ${side}_amp_mirror $line             ${side}_amp_diode $near               $near
 }
-device Msource_amp_enable     sink_enable           source_amp_supply    SELHI  VDD VDD
-foreach {tag weight} $low_bits {
-    set gate [expr {$tag eq "U" ? "PG" : "PUG$tag"}]
-    device Msource_amp_copy$tag source_amp_copy source_amp_bias $gate source_amp_supply VDD $weight
-}
-device Msource_amp_bias      source_amp_tail       source_amp_bias      source_amp_bias VSS VSS
-device Msource_amp_tail      source_amp_tail       source_amp_tail      source_amp_bias VSS VSS
-device Msource_amp_plus  source_amp_pair source_amp_diode source_sum       source_amp_tail VSS
-device Msource_amp_minus source_amp_pair VBP              VBP              source_amp_tail VSS
-device Msource_amp_diode  source_amp_mirror source_amp_diode source_amp_diode VDD VDD
-device Msource_amp_mirror source_amp_mirror VBP              source_amp_diode VDD VDD
+
+master_amplifier sink   VBN VCN VSS
+master_amplifier source VBP VCP VDD
 
 # ----------------------------------------------------------------------------
 # Cascode bias replicas
