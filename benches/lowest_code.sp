@@ -47,6 +47,10 @@ Xload8 out8 TAP8 VDDLOAD VSS sg13g2_inv_1
 .save v(VDD) v(xline.vbn) v(xline.vbp) v(xline.q3) v(xline.q4)
 .save v(xline.xarray.sink4) v(xline.xarray.source4) v(xline.xarray.sink_tail4) v(xline.xarray.source_tail4)
 .save v(xline.xarray.xcell4.xa) v(xline.xarray.xcell4.yb)
+.save v(xline.xarray.xcell1.xa) v(xline.xarray.xcell2.xa) v(xline.xarray.xcell3.xa) v(xline.xarray.xcell5.xa)
+.save v(xline.xarray.xcell6.xa) v(xline.xarray.xcell7.xa) v(xline.xarray.xcell8.xa)
+.save v(xline.xarray.xcell1.yb) v(xline.xarray.xcell2.yb) v(xline.xarray.xcell3.yb) v(xline.xarray.xcell5.yb)
+.save v(xline.xarray.xcell6.yb) v(xline.xarray.xcell7.yb) v(xline.xarray.xcell8.yb)
 .save @n.xline.xarray.xsink_long4.nsg13_lv_nmos[vds] @n.xline.xarray.xsink_long4.nsg13_lv_nmos[vdss]
 .save @n.xline.xarray.xsink_cascode4.nsg13_lv_nmos[vds] @n.xline.xarray.xsink_cascode4.nsg13_lv_nmos[vdss]
 .save @n.xline.xarray.xsource_long4.nsg13_lv_pmos[vds] @n.xline.xarray.xsource_long4.nsg13_lv_pmos[vdss]
@@ -121,6 +125,23 @@ let sink_overshoot_mv = 1000 * (sink_peak - supply)
 let source_overshoot_mv = -1000 * source_floor
 let trigger_overshoot_mv = (sink_overshoot_mv + source_overshoot_mv + abs(sink_overshoot_mv - source_overshoot_mv)) / 2
 print sink_overshoot_mv source_overshoot_mv trigger_overshoot_mv
+
+* driven nodes beyond their rails
+* Every counted stage from the first clock edge, since the first edges run
+* on a bias line that has not recovered yet.
+meas tran first_clock when v(CLK)=$&half rise=1
+let xa_low = 0
+let yb_high = supply
+foreach stage 1 2 3 4 5 6 7 8
+  meas tran stage_low min v(xline.xarray.xcell{$stage}.xa) from=$&first_clock
+  meas tran stage_high max v(xline.xarray.xcell{$stage}.yb) from=$&first_clock
+  let xa_low = (xa_low + stage_low - abs(xa_low - stage_low)) / 2
+  let yb_high = (yb_high + stage_high + abs(yb_high - stage_high)) / 2
+end
+let xa_excursion_mv = -1000 * xa_low
+let yb_excursion_mv = 1000 * (yb_high - supply)
+let driven_excursion_mv = (xa_excursion_mv + yb_excursion_mv + abs(xa_excursion_mv - yb_excursion_mv)) / 2
+print xa_excursion_mv yb_excursion_mv driven_excursion_mv
 
 * least Vds - Vdsat of stage 4's long segments and cascodes, at the driven
 * nodes' switching point

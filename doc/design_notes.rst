@@ -310,6 +310,45 @@ are still open, with the attempts made on each.
     load and 12.5 uA of replica current: the cell array takes 584 uW in
     place of 682 uW at code 31, tt (one-off deck with one supply a block).
 
+2.22 Unit currents across the segment boundary
+    The DC bench unit_currents holds one stage's trigger nodes at the
+    driven nodes' switching point (VDD - 0.5 V and 0.5 V) and reads each
+    side's leg current at all 32 codes in units of code 0. The currents are
+    not n + 1 units. The sink side carries 31.1, 19.5 and 37.7 % too much
+    at code 8 (tt, slow, fast), where I(8)/I(7) is 1.53, 1.40 and 1.65
+    against 1.125, and still 10 % too much at code 31 (35.2 units at tt).
+    The source side is off by 7.7 % at most. Codes 0 to 7 fall short by up
+    to 6.1 % at code 7. So the step from code 7 to code 8 that
+    code_boundary reads (section 2.9) belongs to the DAC and not to K.
+
+    The short master is an uncascoded series pair of leg fingers whose
+    upper finger sits at 0.22 to 0.42 V of Vds, while the short leg's drain
+    is the trigger node at 0.56 to 0.80 V. Three mends were probed with
+    one-off DC decks, an ideal loop holding the short master's drain at the
+    leg's level (unit_currents run folders, schematic):
+
+    * the series pair kept, drain held: +20.1 % (sink, code 8, tt), because
+      the pair's lower finger runs at 37 mV without the leg's drain-induced
+      barrier lowering, so a pair of 4/0.3 um fingers carries 0.377 of one
+      finger and not 0.5 at any drain level; dropped;
+    * one narrow finger at a quarter of the leg current, drain held: 3.6,
+      5.6 and 9.0 % worst (tt, slow, fast); the nMOS leg carries 4.02 to
+      4.47 times a 2.25 um finger over the corners (narrow-width effect),
+      the held level must sit within about 20 mV, and the master's offset
+      sigma doubles;
+    * one leg finger at half the leg current on the sink side, drain held:
+      4.6, 3.9 and 9.5 % worst, leg over master 2.02 to 2.08 at every
+      corner, but 21 uA more at code 31 (tt) than the DAC's 10 uA allowance.
+
+    None is built. The rest of the error has two more causes: the units of
+    codes 8 to 31 sit 0.9 to 2.5 % below a quarter of the codes 0 to 7 unit,
+    and at code 0 the long leg carries 2.1 % (tt) to 7.1 % (fast) more than
+    its master, whose cascode drain sits on the summing node near VBN while
+    the leg's sits on the trigger node. A real drain-holding amplifier must
+    stay under about 1.5 uS against the 10 pF on VBN to be stable, so it
+    would take microseconds to charge VBN at start-up. The row
+    unit_currents stays open (section 5.8).
+
 3. Delay Cell
 -------------
 
@@ -349,6 +388,23 @@ are still open, with the attempts made on each.
     regeneration devices dragging the 3 to 6 fF driven node along with the
     ramp, not from the reset devices.
 
+    full_code and lowest_code now print the largest excursion of XA below
+    VSS and of YB above VDD over every counted stage from the first clock
+    edge, and own rows hold it to 200 mV. Weak holds that the trip device
+    overrides were tried in the whole line (full_code at slow, lowest_code
+    at fast, schematic): an nMOS of 0.15/1 um from XA to VSS and a pMOS of
+    0.3/1 um from YB to VDD, each gated by its own trigger node, so they
+    let go once the node regenerates. At code 31, slow, -20 C they cut XA
+    from 386 to 250 mV and YB from 291 to 251 mV, still over 200 mV, and
+    added 5 ps to the rising turn-on. At code 0 they moved the trip itself:
+    the trip device must first carry the hold's current, so the rising
+    turn-on at fast, 105 C grew from about 570 to 1418 ps and the output
+    pMOS, which sees the same trigger node without a hold, switched first.
+    That adds a term to K that follows the ratio of an nMOS hold to a pMOS
+    trip device over process and temperature, and the holds' gates added
+    about 3 fF to each trigger node. They were not kept, and the rows stay
+    open (section 5.9).
+
 3.5 Ratioed reset
     When D fell, MPR1 fought MN2 and MNR1 (0.3/0.13 um) fought MP1, so the
     reset depended on the nMOS/pMOS ratio that the skewed corners move.
@@ -376,6 +432,41 @@ are still open, with the attempts made on each.
     ngspice control language does not have, so every function flag read 1
     without checking anything. vecmin and vecmax replaced them before any
     figure above was taken.
+
+3.9 Falling half slower than the rising half
+    At code 31, slow, the falling half's turn-on plus flip was 82.7 ps at
+    -20 C and 86.2 ps at 105 C against 45.4 and 44.4 ps for the rising half
+    (full_code, schematic). The waveforms of stage 4 showed two causes.
+    After YB falls, MP2 (3 um) pulled SOURCE up slowly, because SOURCE
+    carries the pMOS leg drains and is the heavier trigger node, so MNQ
+    reached its overdrive late. And the reset of each driven node by a
+    0.6 um device was slow, so at the next edge MP2 still fought MNR2 and
+    MPQ was still on while MNQ pulled Q down. A one-stage probe (three
+    cells with a fixed bench bias, slow, -20 C, code 31) ranked the sizes,
+    and the whole line judged them:
+
+    * MP2 6 um, MNQ 5 um, MNR1 and MPR2 1 um, with the weak holds of
+      section 3.4: turn-on plus flip levelled (51.5 and 52.8 ps at -20 C),
+      but the falling stage grew to 400.4 and 406.9 ps and power at slow
+      rose from 0.651 to 0.778 mW, because MP2 now fought MNR2 at every
+      rising input for as long as YB stayed low;
+    * MP2 5 um, MNQ 4 um, MPR2 2 um, no holds: 368.5 and 377.5 ps, but the
+      falling turn-on plus flip was 16 and 11 ps over the rising one, and
+      code 0 at fast read 3867.4 ps at 105 C;
+    * MP2 6 um, MNQ 5 um, MNR1 1 um, MPR2 2 um, no holds: kept. The wider
+      MPR2 clears YB before MP2 can fight MNR2 for long, and the wider MNR1
+      clears XA so SINK is precharged before the falling half trips.
+
+    The kept cell gives a turn-on plus flip of 46.2 (rise) and 45.7 ps
+    (fall) at -20 C and 45.8 and 36.9 ps at 105 C (full_code, slow,
+    schematic). MP2's drain and MNQ's gate add to SOURCE, so the falling
+    ramp is about 23 % longer than before at code 31, which is the share
+    the falling half needed at code 0 (section 5.1). Power at slow is
+    0.724 mW (0.651 mW before). At code 3, fast the settled stage delays
+    are now about 1590 ps rising and 1607 ps falling (line_code3, fast), so
+    a stage widens a high pulse by about 17 ps where it shortened it by
+    210 ps. cell_probe passes every edge at sf and fs
+    (review/crossings.toml), where MNR2 must still beat the wider MP2.
 
 4. Simulation and Benches
 -------------------------
@@ -593,6 +684,18 @@ are still open, with the attempts made on each.
     reads 3970.4 ps at -20 C and 3459.6 ps at 105 C (sign-off run). This is
     no attempt at the row; the falling half's redesign takes it up.
 
+    The fifth attempt levelled the falling half (section 3.9) and then set
+    K per edge. The falling half had been the longer edge at code 31, slow
+    and the shorter at code 0, fast, 105 C, so no common K could serve both
+    rows. With its turn-on and flip brought to the rising half's, the added
+    load on SOURCE raises the falling K, and code 0 at fast reads 4051.1 ps
+    at 105 C and 4453.1 ps at -20 C (lowest_code, fast, schematic), met.
+    Code 31 at slow reads 375.5 and 380.8 ps (full_code, slow, -20 and
+    105 C), within the 400 ps row. The two ends now stand 10.64 times apart.
+    The 370 ps aimed at, which would keep 30 ps for the extracted wiring,
+    would leave code 0 at about 3940 ps, so K was set for the code-0 row,
+    and 19.2 ps is kept for the wiring (signoff/pending, full_code_reserve).
+
 5.2 Supply sensitivity at code 3
     The row asks for 4 % or less on each edge at every corner. Attempts,
     all at code 3:
@@ -803,3 +906,22 @@ are still open, with the attempts made on each.
     held with margin, and ci_time stays in signoff/pending under 300. Its
     last runs, the mismatch seeds and supply_noise, ran with cores idle, so
     the wall time is longer than the CPU time over eight cores.
+
+5.8 Unit currents
+    The row unit_currents asks that no leg current depart by more than 10 %
+    from n + 1 units of code 0. The sink side departs by 31.1, 19.5 and
+    37.7 % at code 8 (unit_currents, tt, slow and fast, schematic). The
+    three mends probed in section 2.22 reach 3.6 to 9.5 % with an ideal loop
+    holding the short master's drain, and none of them fits the DAC's
+    current and stability budgets as drawn, so the row stays open with
+    these records.
+
+5.9 Driven nodes beyond the rails
+    The rows driven_excursion_full_code and driven_excursion_lowest_code ask
+    for 200 mV or less. The kept cell gives XA 386.1 mV below VSS at code 31,
+    slow, -20 C (YB 290.7 mV above VDD) and 265.0 mV at code 0, fast,
+    -20 C (full_code and lowest_code, schematic). The weak holds of section
+    3.4 brought code 31 at slow to 251 mV at the price of a hold term in K,
+    and they were not kept. A smaller trip device would couple less onto
+    the driven node but slows the turn-on that both range rows need, so
+    the rows stay open with these figures.

@@ -404,21 +404,42 @@ and stand in signoff/pending until then.
    * - N21
      - The falling half sets both ends of the range.
      - high
-     - Open for the falling half's redesign.
-     - lowest_code, fast: 3459.6 ps at 105 C and 3970.4 ps at -20 C, missed; signoff/pending
-       (delay_line:spec:delay_lowest_code, falling_half).
+     - MP2 6 um and MNQ 5 um regenerate the heavier SOURCE node, and wider
+       resets (MNR1 1 um, MPR2 2 um) clear the driven nodes before the next
+       edge (design_notes.rst, section 3.9). The load they add on SOURCE
+       raises the falling K, and K per edge was set for the code-0 row
+       (section 5.1). The falling half's own temperature slope is not
+       compensated (falling_slope).
+     - full_code, slow: turn-on plus flip 46.2 ps rising and 45.7 ps
+       falling at -20 C, 45.8 and 36.9 ps at 105 C; stage delay 375.5 and
+       380.8 ps. lowest_code, fast: 4453.1 ps at -20 C and 4051.1 ps at
+       105 C, met. The 30 ps kept for wiring at code 31 shrinks to 19.2 ps
+       (signoff/pending, full_code_reserve).
    * - N22
      - The two segments differ in gain, and nothing shows n + 1 unit
        currents.
      - medium
-     - Open; the DC bench of each side's leg current over all 32 codes is
-       not built.
-     - signoff/pending (unit_currents).
+     - The DC bench unit_currents reads each side's leg current over all
+       32 codes with the trigger node at its switching point, and has its
+       own row (10 %). The currents are not n + 1 units: the short masters
+       are uncascoded series pairs at a lower Vds than their legs. Three
+       mends were probed and none is built (design_notes.rst, sections
+       2.22 and 5.8).
+     - unit_currents: 31.1, 19.5 and 37.7 % at tt, slow and fast, the sink
+       side at code 8, I(8)/I(7) 1.53, 1.40 and 1.65 against 1.125;
+       signoff/pending (delay_line:spec:unit_currents).
    * - N23
      - The driven nodes float beyond the rails.
      - medium
-     - Open; the excursion is not printed yet.
-     - signoff/pending (driven_node_excursion).
+     - full_code and lowest_code print the largest excursion over every
+       counted stage from the first clock edge, with own rows at 200 mV.
+       Weak holds gated by the trigger nodes cut it to 251 mV at code 31,
+       slow, but added a hold term to K at code 0 and were not kept
+       (design_notes.rst, sections 3.4 and 5.9).
+     - full_code, slow, -20 C: XA 386.1 mV, YB 290.7 mV; lowest_code,
+       fast, -20 C: 265.0 mV; signoff/pending
+       (delay_line:spec:driven_excursion_full_code,
+       delay_line:spec:driven_excursion_lowest_code).
    * - N24
      - Trigger nodes side by side in the drawn array couple to each other.
      - medium

@@ -23,13 +23,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNI l=0.13u w=0.5u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MPR1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -200 0 0 {name=MP1 l=0.3u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 200 0 0 {name=MN2 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MNR1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -200 0 0 {name=MPR2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -200 0 1 {name=MP2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MNR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -200 0 0 {name=MPR2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -200 0 1 {name=MP2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 1 {name=MN1 l=0.3u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 1 {name=MNR2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPQ l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNQ l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNQ l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {DB drives two hold gates} -120 -370 0 0 0.2 0.2 {}
 T {half the pMOS} -120 300 0 0 0.2 0.2 {}
 T {small overlap on SINK;
@@ -40,13 +40,16 @@ of C_T, two fingers
 halve the XA drain} 300 -370 0 0 0.2 0.2 {}
 T {regenerates SINK;
 small gate keeps XA light} 300 300 0 0 0.2 0.2 {}
-T {beats MP1 at sf and fs,
-so the latch lets go} 480 300 0 0 0.2 0.2 {}
-T {holds YB; MNR2 has
-cut MP2 first} 600 -370 0 0 0.2 0.2 {}
-T {regenerates SOURCE;
-three times MN2 for
-the hole mobility} 780 -370 0 0 0.2 0.2 {}
+T {beats MP1 at sf and fs;
+clears XA early, so SINK
+is precharged before the
+falling half trips} 480 300 0 0 0.2 0.2 {}
+T {clears YB early, so MP2
+stops fighting MNR2
+when D rises} 600 -370 0 0 0.2 0.2 {}
+T {regenerates SOURCE, the
+heavier trigger node;
+levels the falling flip} 780 -370 0 0 0.2 0.2 {}
 T {trip, L of the reference
 Vsg device; wider for a
 faster falling turn-on} 760 300 0 0 0.2 0.2 {}
@@ -54,8 +57,9 @@ T {beats MP2 at sf
 when D rises} 940 300 0 0 0.2 0.2 {}
 T {drives a cell, its leg
 switches and a restorer} 1140 -370 0 0 0.2 0.2 {}
-T {sharp falling edge for
-the next stage} 1140 300 0 0 0.2 0.2 {}
+T {pulls Q down as SOURCE
+passes its threshold;
+levels the falling flip} 1140 300 0 0 0.2 0.2 {}
 N -200 -260 20 -260 {lab=VDD}
 N 20 -260 220 -260 {lab=VDD}
 N 220 -260 380 -260 {lab=VDD}
@@ -149,3 +153,4 @@ N 1100 -120 1400 -120 {lab=SOURCE}
 N 1220 -170 1220 0 {lab=Q}
 N 1220 0 1220 170 {lab=Q}
 N 1220 0 1400 0 {lab=Q}
+
