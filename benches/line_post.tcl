@@ -26,25 +26,11 @@ set driftLimit 0.1
 # Messages and printing
 # ----------------------------------------------------------------------------
 
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
+source [file join [file dirname [file normalize [info script]]] post_figures.tcl]
 
 proc withhold {reason} {
     puts "Figures withheld: $reason."
     exit 1
-}
-
-proc finite {value} {
-    expr {[string is double -strict $value] && ![string match -nocase *n* $value]}
-}
-
-proc figure {name value format} {
-    if {![finite $value]} {
-        fail "$name has no value"
-    }
-    puts [format "%s = $format" $name $value]
 }
 
 proc figure_ps {name seconds} {

@@ -11,21 +11,7 @@ set sides  {sink source}
 # Messages and printing
 # ----------------------------------------------------------------------------
 
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
-
-proc finite {value} {
-    expr {[string is double -strict $value] && ![string match -nocase *n* $value]}
-}
-
-proc figure {name value format} {
-    if {![finite $value]} {
-        fail "$name has no value"
-    }
-    puts [format "%s = $format" $name $value]
-}
+source [file join [file dirname [file normalize [info script]]] post_figures.tcl]
 
 # ----------------------------------------------------------------------------
 # Table
