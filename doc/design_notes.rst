@@ -693,7 +693,7 @@ are still open, with the attempts made on each.
     Code 31 at slow reads 375.5 and 380.8 ps (full_code, slow, -20 and
     105 C), within the 400 ps row. The two ends now stand 10.64 times apart.
     The 370 ps aimed at, which would keep 30 ps for the extracted wiring,
-    would leave code 0 at about 3940 ps, so K was set for the code-0 row,
+    would leave code 0 at about 3960 ps, so K was set for the code-0 row,
     and 19.2 ps is kept for the wiring (signoff/pending, full_code_reserve).
 
 5.2 Supply sensitivity at code 3
@@ -871,8 +871,9 @@ are still open, with the attempts made on each.
     -48 %/V (sink, source) at tt against -43 and -48 %/V at 1 kHz, -91 and
     -113 against -68 and -78 at slow, -16 and -26 against -33 and -38 at
     fast. Without any feed-forward the amplifiers leave 3.18 % at tt
-    (one-off supply_noise deck). supply_noise reads 1.055 % (falling;
-    rising 0.938 %) at tt (sign-off run), and 1.214 % (rising; falling
+    (one-off supply_noise deck). supply_noise read 1.055 % (falling;
+    rising 0.938 %) at tt (sign-off run) and reads 0.929 % (falling; rising
+    0.900 %) on the levelled cell of section 3.9, and 1.214 % (rising; falling
     1.071 %) at slow and
     1.111 % (rising; falling 0.909 %) at fast (signoff sim, once, before the
     last trim of the helpers' feeds).
@@ -907,6 +908,19 @@ are still open, with the attempts made on each.
     last runs, the mismatch seeds and supply_noise, ran with cores idle, so
     the wall time is longer than the CPU time over eight cores.
 
+    On the levelled cell (section 3.9) the sign-off run of .ci/run took
+    69.5 minutes and 469.2 core-minutes, with the same benches and one more
+    DC bench (unit_currents, under a minute a corner). Every whole-line run
+    took 9 to 17 minutes of wall time with eight runs at a time. On the same
+    machine full_code at slow (its three runs, signoff sim) took 43.6
+    core-minutes on the previous netlist, while up to six other single runs
+    shared the machine, and 32.0 core-minutes on the levelled netlist alone,
+    and a one-stage probe
+    at code 3 took 29.3 and 29.1 s of CPU on the two cells. The levelled
+    cell costs no more time to simulate than the previous one, as far as
+    these runs show, and the rise follows the machine and its load. ci_time
+    stays open with these figures.
+
 5.8 Unit currents
     The row unit_currents asks that no leg current depart by more than 10 %
     from n + 1 units of code 0. The sink side departs by 31.1, 19.5 and
@@ -919,8 +933,9 @@ are still open, with the attempts made on each.
 5.9 Driven nodes beyond the rails
     The rows driven_excursion_full_code and driven_excursion_lowest_code ask
     for 200 mV or less. The kept cell gives XA 386.1 mV below VSS at code 31,
-    slow, -20 C (YB 290.7 mV above VDD) and 265.0 mV at code 0, fast,
-    -20 C (full_code and lowest_code, schematic). The weak holds of section
+    slow, -20 C (YB 290.7 mV above VDD), 355.7 mV at tt and 279.7 mV at
+    fast, and at code 0 308.8 mV at slow, 261.7 mV at tt and 165.9 mV at
+    fast (full_code and lowest_code, schematic, sign-off run). The weak holds of section
     3.4 brought code 31 at slow to 251 mV at the price of a hold term in K,
     and they were not kept. A smaller trip device would couple less onto
     the driven node but slows the turn-on that both range rows need, so

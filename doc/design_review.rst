@@ -364,8 +364,8 @@ measured figures. Its findings are listed in the following table.
 
 The landing that closed the corners on the schematic was read again for
 what the layout and the model will add to it. Its findings are listed in
-the following table; N21 to N24 belong to the falling half and the layout
-and stand in signoff/pending until then.
+the following table. N24 belongs to the layout and stands in
+signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +390,11 @@ and stand in signoff/pending until then.
        255.9 core-minutes of CPU time (user plus system of all its
        children) in two runs of the same netlist on 8 cores, 35.2 and
        43.8 minutes of wall time, against about 520 core-minutes on the
-       corner landing; ci_time stays in signoff/pending.
+       corner landing; 469.2 core-minutes and 69.5 minutes on the levelled
+       cell, on a machine where full_code at slow took 43.6 core-minutes
+       on the previous netlist, with other runs beside it, and 32.0 on the
+       levelled one alone (design_notes.rst,
+       section 5.7); ci_time stays in signoff/pending.
    * - N20
      - Power leaves no room for the wiring of the drawn array, and the
        feed-forward's current moves with the code.
@@ -436,8 +440,9 @@ and stand in signoff/pending until then.
        Weak holds gated by the trigger nodes cut it to 251 mV at code 31,
        slow, but added a hold term to K at code 0 and were not kept
        (design_notes.rst, sections 3.4 and 5.9).
-     - full_code, slow, -20 C: XA 386.1 mV, YB 290.7 mV; lowest_code,
-       fast, -20 C: 265.0 mV; signoff/pending
+     - full_code: XA 386.1 mV at slow, -20 C (YB 290.7 mV), 355.7 mV at
+       tt, 279.7 mV at fast; lowest_code: 308.8 mV at slow, 261.7 mV at
+       tt, 165.9 mV at fast; signoff/pending
        (delay_line:spec:driven_excursion_full_code,
        delay_line:spec:driven_excursion_lowest_code).
    * - N24
@@ -453,9 +458,12 @@ and stand in signoff/pending until then.
        at code 3, 100 MHz has its own row (function_code3) on the supply
        sweep at every corner.
      - tests line_post-2.1 to 2.12 (a pulse lost early counts and leaves
-       the delays, one lost late withholds them); function_code3:
-       12, 11 and 13 edge errors at tt, slow and fast, pending for the falling half
-       (delay_line:spec:function_code3).
+       the delays, one lost late withholds them); function_code3: 0 edge
+       errors at tt, slow and fast over the three supplies of each (sign-off
+       run), met once the falling half was levelled (N21). Settled at the
+       corner's own supply a stage now takes 1700.1 ps rising and 1844.5 ps
+       falling at tt, 1805.6 and 2065.5 ps at slow and 1590.3 and 1606.7 ps
+       at fast (supply_sweep), so each stage widens a high pulse.
    * - N26
      - The feed-forward held the supply-noise figure at tt alone (5.86 %
        at slow).
@@ -465,7 +473,8 @@ and stand in signoff/pending until then.
        7 MHz at tt, slow and fast (design_notes.rst, section 5.6).
      - supply_noise once at slow and fast (signoff sim, before the last
        trim of the helper feeds): 1.214 % (rising; falling 1.071 %) and
-       1.111 % (rising; falling 0.909 %); 1.055 % (falling; rising 0.938 %) at tt.
+       1.111 % (rising; falling 0.909 %); 0.929 % (falling; rising 0.900 %) at
+       tt on the levelled cell (sign-off run); slow and fast not run again.
 
 6. Crossings
 ------------
@@ -574,9 +583,26 @@ are schematic netlists.
      - Run
    * - full_code, lowest_code, supply_sweep, temperature_sweep, mismatch,
        supply_noise, reference_headroom, reference_startup, reference_loop,
-       dac_headroom
+       dac_headroom, unit_currents
      - every corner of their rows
      - sign-off run of .ci/run on the final netlist
+   * - unit_currents with an ideal loop on the short master's drain, three
+       master forms
+     - tt, slow, fast
+     - one-off DC decks on the final netlist (design_notes.rst, section 2.22)
+   * - one-stage probe of the delay cell (three cells, fixed bench bias)
+     - slow at -20 and 105 C, code 31
+     - one-off decks while the falling half was sized (design_notes.rst,
+       section 3.9)
+   * - full_code and lowest_code for three cell forms
+     - slow and fast, -20 and 105 C
+     - signoff sim, once each (design_notes.rst, sections 3.4 and 3.9)
+   * - line_code3
+     - slow, fast
+     - signoff sim, once, final netlist
+   * - cell_probe
+     - sf, fs (review/crossings.toml)
+     - signoff sim, once, final cell
    * - reference_slopes, review_kickback
      - tt (reference_slopes also slow and fast)
      - once, before the supply feed-forward
@@ -620,8 +646,9 @@ are schematic netlists.
        helpers' feeds
 
 The masters' amplifiers, the new feed-forward and the cascode replicas'
-switching change the DAC and the bias lines' transient, so every run above
-that is not a sign-off run predates them except the ones named as on the
-final netlist; review_kickback, code_boundary, cell_probe, step_control,
-the crossings, make slope_codes and make temperature_long were not run
-again on the final netlist.
+switching change the DAC and the bias lines' transient, and the levelled
+falling half changes the cell, so every run above that is not a sign-off
+run predates them except the ones named as on the final netlist or cell;
+review_kickback, code_boundary, step_control, cell_probe at the five
+crossings, the other crossings, make slope_codes and make temperature_long
+were not run again on the final netlist.

@@ -49,25 +49,38 @@ The figures below come from the sign-off run of `.ci/run` (`signoff run signoff/
 | Edges at 250 MHz, code 31, tt     | 0              | 0                                                          | full_code, tt                   |
 | Edges at 250 MHz, code 31         | 0              | 0 at tt, slow (-20 and 105 C) and fast                     | full_code, every corner         |
 | Edges at 25 MHz, code 0           | 0              | 0 at tt, slow and fast (-20 and 105 C)                     | lowest_code, every corner       |
-| Edges at 100 MHz, code 3 (own row) | 0             | 12, 11 and 13 at tt, slow and fast, missed (first pulse)   | supply_sweep, every corner      |
-| Stage delay, code 31              | 400 ps or less | 352.1 ps (-20 C), 365.2 ps (105 C), met                    | full_code, slow                 |
-| Stage delay, code 31 (stretch)    | 250 ps or less | 352.1 and 365.2 ps, missed (gates nothing)                 | full_code, slow                 |
-| Stage delay, code 0               | 4 ns or more   | 3970.4 ps (-20 C), 3459.6 ps (105 C), missed               | lowest_code, fast               |
-| Supply sensitivity, code 3        | 4 % or less    | 0.955 % (tt), 1.337 % (slow), 0.690 % (fast), met          | supply_sweep, every corner      |
-| Temperature drift, code 3         | 4 % or less    | 1.838 % (tt), 3.063 % (slow), 3.196 % (fast), met          | temperature_sweep, every corner |
-| Temperature drift (stretch)       | 2 % or less    | 1.838 % met at tt; 3.063 and 3.196 % missed (gates nothing) | temperature_sweep, every corner |
-| Stage sigma, code 3               | 3 % or less    | 1.747 to 2.511 % over the ten seeds, met                   | mismatch, tt, ten seeds         |
-| Supply noise, 7 MHz on VDD        | 2 % p-p        | 1.055 %, met (rising 0.938 %)                              | supply_noise, tt                |
-| Power, 250 MHz, code 31           | 1.0 mW or less | 0.802 mW, met                                              | full_code, tt                   |
+| Edges at 100 MHz, code 3 (own row) | 0             | 0 at tt, slow and fast, each at three supplies, met        | supply_sweep, every corner      |
+| Stage delay, code 31              | 400 ps or less | 375.5 ps (-20 C), 380.8 ps (105 C), met                    | full_code, slow                 |
+| Stage delay, code 31 (stretch)    | 250 ps or less | 375.5 and 380.8 ps, missed (gates nothing)                 | full_code, slow                 |
+| Stage delay, code 0               | 4 ns or more   | 4453.1 ps (-20 C), 4051.1 ps (105 C), met                  | lowest_code, fast               |
+| Supply sensitivity, code 3        | 4 % or less    | 0.919 % (tt), 0.637 % (slow), 0.669 % (fast), met          | supply_sweep, every corner      |
+| Temperature drift, code 3         | 4 % or less    | 1.940 % (tt), 2.897 % (slow), 3.676 % (fast), met          | temperature_sweep, every corner |
+| Temperature drift (stretch)       | 2 % or less    | 1.940 % met at tt; 2.897 and 3.676 % missed (gates nothing) | temperature_sweep, every corner |
+| Stage sigma, code 3               | 3 % or less    | 1.351 to 2.208 % over the ten seeds, met                   | mismatch, tt, ten seeds         |
+| Supply noise, 7 MHz on VDD        | 2 % p-p        | 0.929 %, met (rising 0.900 %)                              | supply_noise, tt                |
+| Power, 250 MHz, code 31           | 1.0 mW or less | 0.893 mW, met                                              | full_code, tt                   |
 | Reference headroom                | 0 mV or more   | 2.07 mV, met                                               | reference_headroom, slow        |
 | Reference start-up                | 1              | 1 at tt, slow and fast, met                                | reference_startup, every corner |
 | Reference phase margin            | 45 deg or more | 67.2, 69.1 and 69.8 deg at tt, slow and fast, met          | reference_loop, every corner    |
 | Model against transistors         | 5 % or less    | model not built                                            | model                           |
 | DAC headroom (own row)            | 0 mV or more   | 5.0 mV (-20 C), 2.5 mV (105 C), met                        | dac_headroom, slow              |
+| Unit currents (own row)           | 10 % or less   | 31.1 % (tt), 19.5 % (slow), 37.7 % (fast), missed          | unit_currents, every corner     |
+| Driven nodes, code 31 (own row)   | 200 mV or less | 355.7 mV (tt), 386.1 mV (slow), 279.7 mV (fast), missed     | full_code, every corner         |
+| Driven nodes, code 0 (own row)    | 200 mV or less | 261.7 mV (tt), 308.8 mV (slow), 165.9 mV (fast), missed     | lowest_code, every corner       |
 
-Power is judged at tt alone and printed at every corner: 0.802 mW at tt, 0.651 and 0.661 mW at slow (-20 and 105 C) and 0.991 mW at fast at 250 MHz on code 31 (full_code); 0.92 mW is kept as the aim on the schematic, so that the drawn array's wiring leaves the row met. Supply noise, judged at tt, reads 1.214 % at slow and 1.111 % at fast (supply_noise, once, signoff sim). The row at code 3, 100 MHz counts every edge from the first clock edge: the first high pulse after the clock starts dies at TAP6 to TAP8, and no edge is lost once the bias has settled.
+Power is judged at tt alone and printed at every corner: 0.893 mW at tt, 0.724 and 0.730 mW at slow (-20 and 105 C) and 1.097 mW at fast at 250 MHz on code 31 (full_code); 0.92 mW is kept as the aim on the schematic, so that the drawn array's wiring leaves the row met, and the levelled cell leaves about 0.03 mW of it. Supply noise, judged at tt, read 1.214 % at slow and 1.111 % at fast on the netlist before the falling half was levelled (supply_noise, once, signoff sim), and was not run again at those corners. The row at code 3, 100 MHz counts every edge from the first clock edge, and no edge is lost at any corner.
 
-The sign-off run took 35.2 minutes of wall time and 226.3 core-minutes of CPU time on 8 cores (user plus system of all its children), and 43.8 minutes and 255.9 core-minutes in a second run of the same commit's netlist that gave the same figures, against about 520 core-minutes on the corner landing. The CPU time of identical runs moves by about 13 % on this machine, so the 240 core-minutes aimed at are met in one run and not in the other, and ci_time stays in signoff/pending.
+The falling half of each cell now turns on and flips as fast as the rising half at code 31, slow (45.7 and 36.9 ps against 46.2 and 45.8 ps at -20 and 105 C, full_code), and its larger K sets both ends of the range: code 31 at slow is the falling edge at 380.8 ps and code 0 at fast the falling edge at 4051.1 ps, both at 105 C. The rising and falling stage delays are printed apart by every line bench, and are listed in the following table (sign-off run; code 3 at the corner's own supply from supply_sweep).
+
+| Code | tt, rise / fall (ps) | slow, rise / fall (ps)          | fast, rise / fall (ps)            |
+|------|----------------------|---------------------------------|-----------------------------------|
+| 0    | 4778.5 / 5173.2      | 5172.4 / 6006.4                 | 4149.4 / 4083.4                   |
+| 3    | 1700.1 / 1844.5      | 1805.6 / 2065.5                 | 1590.3 / 1606.7                   |
+| 31   | 277.2 / 327.8        | 313.0 / 372.7 (-20 C), 328.4 / 378.6 (105 C) | 254.1 / 294.4        |
+
+The leg currents are not yet n + 1 units of code 0: the short masters of codes 8 to 31 sit at a lower Vds than their legs, so the sink side carries up to 37.7 % too much at code 8 (unit_currents), and the delay step from code 7 to code 8 is the DAC's. The driven nodes XA and YB still float up to 386 mV beyond their rails. Both stand in signoff/pending with their records.
+
+The sign-off run took 69.5 minutes of wall time and 469.2 core-minutes of CPU time on 8 cores (user plus system of all its children). The same benches took 226.3 to 255.9 core-minutes in earlier runs of the previous netlist. On this machine full_code at slow took 43.6 core-minutes on the previous netlist, with other runs beside it, and 32.0 on the levelled one alone, so the rise follows the machine and its load rather than the cell (doc/design_notes.rst, section 5.7), and ci_time stays in signoff/pending.
 
 ## 4. Use
 
