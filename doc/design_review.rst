@@ -475,6 +475,12 @@ signoff/pending until then.
        trim of the helper feeds): 1.214 % (rising; falling 1.071 %) and
        1.111 % (rising; falling 0.909 %); 0.929 % (falling; rising 0.900 %) at
        tt on the levelled cell (sign-off run); slow and fast not run again.
+   * - N27
+     - No document gives the wait after power-up or says that the delays
+       hold only after the warm-up.
+     - medium
+     - README.md, sections 2 and 3, states both. The wait is not measured.
+     - No run, documents only.
 
 6. Crossings
 ------------

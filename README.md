@@ -40,9 +40,15 @@ The ports of the top level, delay_line in spice/delay_line.spice, are listed in 
 | TAP0..TAP8   | out       | TAP0 after the dummy stage, TAPk after stage k        |
 | VDD, VSS     | supply    | 1.08 to 1.32 V                                        |
 
+After power-up, CLK must be held low until the bias has settled, because a clock that starts sooner loses edges. The wait is not measured. Every line bench starts from the DC operating point with the clock low, and reference_startup reads the reference alone, not the DAC's bias lines that settle behind it. On every slope code the reference's core current, and its PTAT and output currents as fractions of it, lie within 1 % of their settled values 2 us after a 10 ns supply ramp at tt, slow and fast.
+
 ## 3. Results
 
-The figures below come from the sign-off run of `.ci/run` (`signoff run signoff/delay_line.toml`) on the schematic netlist: leaf schematics netlisted by xschem, SPICE above them, estimated wire loads. No layout exists yet, so no figure is extracted. Rows that are not met stand in signoff/pending with their reasons. Every row of the specification is listed in the following table.
+The figures below come from the sign-off run of `.ci/run` (`signoff run signoff/delay_line.toml`) on the schematic netlist: leaf schematics netlisted by xschem, SPICE above them, estimated wire loads. No layout exists yet, so no figure is extracted. Rows that are not met stand in signoff/pending with their reasons.
+
+The delay figures hold with the clock running. Each line bench starts from the DC operating point with the clock low and reads its delays once the bias lines have taken up the load of the running legs, over five cycles from the 15th rising clock edge at code 3 (line_code3, supply_sweep, temperature_sweep and mismatch; supply_noise over 29 cycles), from the 35th at code 31 (full_code), and at code 0 from the 11th after the clock has been stopped 1 us high and 1 us low (lowest_code). The first edges after the clock starts from rest are longer than these figures on the rising edge and shorter on the falling edge, while the bias lines recover from them (doc/design_notes.rst, sections 2.13 and 4.9). At code 0, fast, the first falling edge is shorter than 4 ns, so the code-0 row holds for a running clock and not for that edge. No bench reads the delays of those first edges, so no figure is given for them. Edges are counted from the first clock edge in every row.
+
+Every row of the specification is listed in the following table.
 
 | Row                               | Limit          | Result                                                     | Bench, corner                   |
 |-----------------------------------|----------------|------------------------------------------------------------|---------------------------------|
@@ -68,7 +74,7 @@ The figures below come from the sign-off run of `.ci/run` (`signoff run signoff/
 | Driven nodes, code 31 (own row)   | 200 mV or less | 355.7 mV (tt), 386.1 mV (slow), 279.7 mV (fast), missed     | full_code, every corner         |
 | Driven nodes, code 0 (own row)    | 200 mV or less | 261.7 mV (tt), 308.8 mV (slow), 165.9 mV (fast), missed     | lowest_code, every corner       |
 
-Power is judged at tt alone and printed at every corner: 0.893 mW at tt, 0.724 and 0.730 mW at slow (-20 and 105 C) and 1.097 mW at fast at 250 MHz on code 31 (full_code); 0.92 mW is kept as the aim on the schematic, so that the drawn array's wiring leaves the row met, and the levelled cell leaves about 0.03 mW of it. Supply noise, judged at tt, read 1.214 % at slow and 1.111 % at fast on the netlist before the falling half was levelled (supply_noise, once, signoff sim), and was not run again at those corners. The row at code 3, 100 MHz counts every edge from the first clock edge, and no edge is lost at any corner.
+Power is judged at tt alone and printed at every corner: 0.893 mW at tt, 0.724 and 0.730 mW at slow (-20 and 105 C) and 1.097 mW at fast at 250 MHz on code 31 (full_code); 0.92 mW is kept as the aim on the schematic, so that the drawn array's wiring leaves the row met, and the levelled cell leaves about 0.03 mW of it. Supply noise, judged at tt, read 1.214 % at slow and 1.111 % at fast on the netlist before the falling half was levelled (supply_noise, once, signoff sim), and was not run again at those corners.
 
 The falling half of each cell now turns on and flips as fast as the rising half at code 31, slow (45.7 and 36.9 ps against 46.2 and 45.8 ps at -20 and 105 C, full_code), and its larger K sets both ends of the range: code 31 at slow is the falling edge at 380.8 ps and code 0 at fast the falling edge at 4051.1 ps, both at 105 C. The rising and falling stage delays are printed apart by every line bench, and are listed in the following table (sign-off run; code 3 at the corner's own supply from supply_sweep).
 
