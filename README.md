@@ -40,13 +40,13 @@ The ports of the top level, delay_line in spice/delay_line.spice, are listed in 
 | TAP0..TAP8   | out       | TAP0 after the dummy stage, TAPk after stage k        |
 | VDD, VSS     | supply    | 1.08 to 1.32 V                                        |
 
-After power-up, CLK must be held low until the bias has settled, because a clock that starts sooner loses edges. The wait is not measured. Every line bench starts from the DC operating point with the clock low, and reference_startup reads the reference alone, not the DAC's bias lines that settle behind it. On every slope code the reference's core current, and its PTAT and output currents as fractions of it, lie within 1 % of their settled values 2 us after a 10 ns supply ramp at tt, slow and fast.
+After power-up, CLK must be held low until the bias has settled, because a clock that starts sooner loses edges. No run of this project measures that wait, since every line bench starts from the DC operating point and reference_startup reads the reference alone.
 
 ## 3. Results
 
 The figures below come from the sign-off run of `.ci/run` (`signoff run signoff/delay_line.toml`) on the schematic netlist: leaf schematics netlisted by xschem, SPICE above them, estimated wire loads. No layout exists yet, so no figure is extracted. Rows that are not met stand in signoff/pending with their reasons.
 
-The delay figures hold with the clock running. Each line bench starts from the DC operating point with the clock low and reads its delays once the bias lines have taken up the load of the running legs, over five cycles from the 15th rising clock edge at code 3 (line_code3, supply_sweep, temperature_sweep and mismatch; supply_noise over 29 cycles), from the 35th at code 31 (full_code), and at code 0 from the 11th after the clock has been stopped 1 us high and 1 us low (lowest_code). The first edges after the clock starts from rest are longer than these figures on the rising edge and shorter on the falling edge, while the bias lines recover from them (doc/design_notes.rst, sections 2.13 and 4.9). At code 0, fast, the first falling edge is shorter than 4 ns, so the code-0 row holds for a running clock and not for that edge. No bench reads the delays of those first edges, so no figure is given for them. Edges are counted from the first clock edge in every row.
+The delay figures hold with the clock running. Each line bench starts from the DC operating point with the clock low and reads its delays from the 15th rising clock edge at code 3, the 35th at code 31 and the 11th after the clock's stops at code 0 (doc/design_notes.rst, section 4.13). The first edges after the clock starts from rest are longer on the rising edge and shorter on the falling edge, and at code 0, fast, the first falling edge is shorter than 4 ns, so the code-0 row holds for a running clock only. No bench reads the delays of those first edges. Edges are counted from the first clock edge in every row.
 
 Every row of the specification is listed in the following table.
 
